@@ -1,0 +1,57 @@
+wake-up from power-down
+* ============================================================================
+*  wake.sp    PD release with 50 MHz clock and the pad at 1.4 V
+* ============================================================================
+
+.include ../spice/gulpadbuffer.spice
+
+.param trel=0.2u tend=3.2u edge=1n
+
+* supply and bias
+VDD    vdd 0 {vdd}
+IBIAS  0 ibias 10u
+RBIAS  ibias 0 10meg
+
+* power-down release and 50 MHz clock, through 50 ohm
+VPD    pd_in 0 pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)
+RPD    pd_in pd 50
+VCLK   clk_in 0 pulse(0 {vdd} 0 {edge} {edge} 9n 20n)
+RCLK   clk_in clk 50
+
+VIN    in 0 1.4
+RIN    in pad 50
+
+XDUT pad out ibias clk pd ready vdd 0 gulpadbuffer
+CLOAD out 0 5p
+CREADY ready 0 20f
+
+.csparam trel={trel} tend={tend} half={vdd/2} edge={edge}
+
+.control
+set num_threads=1
+save v(out) v(ready) v(xdut.biasok) v(xdut.fastchg) i(VDD)
+tran 1n $&tend
+
+* READY, timed from the middle of the release edge
+meas tran ready_at when v(ready)=$&half rise=1
+let wake_ns = (ready_at - trel - edge / 2) * 1e9
+meas tran biasok_at when v(xdut.biasok)=$&half rise=1
+meas tran fastchg_at when v(xdut.fastchg)=$&half fall=1
+let biasok_ns = (biasok_at - trel - edge / 2) * 1e9
+let fastchg_ns = (fastchg_at - trel - edge / 2) * 1e9
+
+* output error when READY rises
+meas tran out_ready find v(out) at=$&ready_at
+meas tran out_final find v(out) at=$&tend
+let ready_error_pct = abs(out_ready - out_final) / out_final * 100
+
+* supply current, counting and after READY
+let count_from = ready_at - 0.5u
+let track_from = ready_at + 0.2u
+meas tran idd_count avg i(VDD) from=$&count_from to=$&ready_at
+meas tran idd_track avg i(VDD) from=$&track_from to=$&tend
+let idd_active_ua = -idd_count * 1e6
+let idd_tracking_ua = -idd_track * 1e6
+
+print wake_ns biasok_ns fastchg_ns ready_error_pct idd_active_ua idd_tracking_ua
+.endc

@@ -1,0 +1,85 @@
+=====================================
+gulpadbuffer design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reading and hand calculation
+against the kit's model cards and Liberty files. A second reading of the plan
+and the specification added F1 and F2. Each finding is listed below with the
+case that fails, its severity, the fix adopted and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1 ms supply ramp on the whole circuit with the 50 MHz clock costs 25 to
+       40 minutes of CPU for each run.
+     - Serious
+     - The 1 ms ramp runs on gpb_core with PD and FASTCHG driven by the
+       testbench. The whole circuit gets the 100 ns and 10 us ramps, and its
+       clock stops after 1000 cycles.
+     - ``startup`` bench, CPU time of the CI run
+   * - R2
+     - At ss, 0 C and 1.7 V the input pairs do not overlap when the input
+       devices run at gm/Id of 10 to 15.
+     - Serious
+     - Input devices at gm/Id of 18 or more, tails near 0.1 V of saturation
+       voltage, slew target of 3 V/us.
+     - ``stability`` bench prints the pair overlap, any gap and the least total
+       tail current over a DC sweep of the input; ``frame`` at ss_cold
+   * - R3
+     - Fixed input levels of 0.4, 0.9 and 1.4 V miss the overlap window, where
+       the loop gain doubles, at ss_cold.
+     - Serious
+     - The stability bench sweeps the input in 25 mV steps and prints the worst
+       phase margin and its level.
+     - ``stability`` bench at every corner
+   * - R4
+     - With PD low during a supply ramp, READY rises long before the bias and
+       OUT are valid.
+     - Serious
+     - BIASOK, a comparator on a mirrored copy of IBIAS, holds the sequencer in
+       reset, so READY stays low without IBIAS.
+     - ``startup`` bench: ``ready_invalid_ns`` (held at 0) and
+       ``ready_no_bias_v``
+   * - R5
+     - The sequencer draws about 14 uA with PD high and the clock running.
+     - Minor
+     - A kit clock-gate cell stops the counter's clock in reset and after
+       READY. The stretch row is taken with CLK low.
+     - ``pdcurrent`` bench, both clock states
+   * - R6
+     - The sequencer draws 10 to 18 uA at 50 MHz, not the 5 uA first budgeted.
+     - Minor
+     - 15 uA in the budget.
+     - ``wake`` bench, ``idd_active_uA``
+   * - R7
+     - With the supply at 0 V the clamp_p drain diode carries the zap, so the
+       channel current stays far below 40 mA.
+     - Minor
+     - None within this clamp, because a larger gate tie would break the gate
+       rise row. The row stays stretch and unmet.
+     - ``esd`` bench, channel current from the devices' own channel currents
+   * - F1
+     - On a 1 ms ramp with PD low, a BIASOK that tests only the bias current
+       rises near 1 V of supply, and READY follows 1.5 us later while the
+       output stage still lacks headroom.
+     - Serious
+     - BIASOK also requires the supply above a level set by two NMOS gate
+       voltages and a resistor drop, which tracks the buffer's own headroom.
+     - ``startup`` bench: ``biasok_invalid_ns`` on the 1 ms gpb_core ramp
+   * - F2
+     - Phase margin and tracking are never checked within 0.3 V of a rail,
+       where an output device leaves saturation.
+     - Minor
+     - The stability sweep runs from 0 V to VDD. The frame ends with steps to
+       0.1 V and to VDD minus 0.1 V.
+     - ``stability`` bench, ``frame`` bench ``rail_error_mV``

@@ -1,0 +1,18 @@
+* ============================================================================
+*  gulpadbuffer.spice    protected analog input macro, top level
+* ============================================================================
+* wake_seq is the synthesised sequencer, netlisted into kit cells by the
+* build (make wake_seq). The sign-off configuration supplies it to benches.
+
+.include gpb_core.spice
+
+.subckt gulpadbuffer PAD OUT IBIAS CLK PD READY VDD VSS
+
+XCORE PAD OUT IBIAS PD FASTCHG BIASOK VDD VSS gpb_core
+XSEQ  CLK PD BIASOK FASTCHG READY VDD VSS wake_seq
+
+* wire estimates, sequencer to bias
+CWFC FASTCHG VSS 10f
+CWOK BIASOK VSS 10f
+
+.ends gulpadbuffer
