@@ -61,8 +61,9 @@ end
 let probe = t10 - 10n
 meas tran out_low find v(out) at=$&probe
 meas tran pad_low find v(pad) at=$&probe
-meas tran out_high find v(out) at=$&tend
-meas tran pad_high find v(pad) at=$&tend
+let probe = tend - 10n
+meas tran out_high find v(out) at=$&probe
+meas tran pad_high find v(pad) at=$&probe
 let rail_error_mv = abs(out_low - pad_low) * 1000
 let rail_high_mv = abs(out_high - pad_high) * 1000
 if rail_high_mv gt rail_error_mv

@@ -2,79 +2,122 @@ start-up on supply ramps
 * ============================================================================
 *  startup.sp    supply ramps with PD low, pad at 0.9 V
 * ============================================================================
-* Three supply ramps run side by side in one transient: 100 ns and 10 us on
-* the whole circuit with the clock running, and 1 ms on gpb_core with PD and
-* FASTCHG held low by the bench. A fourth whole circuit ramps in 10 us with
-* IBIAS missing. The clock stops after 20 us, once every READY has risen, so
-* that the sequencers do not set the time step for the rest of the 1 ms ramp.
+* Four transients run one after another on the same netlist, switched by
+* alterparam: the whole circuit on a 100 ns and a 10 us ramp with the clock
+* running, the same 10 us ramp with IBIAS missing, and gpb_core on a 1 ms
+* ramp with PD and FASTCHG held low by the bench. The circuit that is not in
+* use sits at 0 V with its clock stopped, so it adds no time steps.
 
 .include ../spice/gulpadbuffer.spice
 
-.param tstart=0.1u fast=100n medium=10u slow=1m tend=1.05m edge=1n
+.param tstart=0.1u ramp=100n slow=1m
+.param whole=1 wholebias=10u core=0
+.param clockdelay={whole > 0.5 ? 0 : 2m}
+.param edge=1n
 
-* supply ramps
-VDDA   vdda 0 pwl(0 0 {tstart} 0 {tstart+fast} {vdd})
-VDDB   vddb 0 pwl(0 0 {tstart} 0 {tstart+medium} {vdd})
-VDDC   vddc 0 pwl(0 0 {tstart} 0 {tstart+slow} {vdd})
-VDDD   vddd 0 pwl(0 0 {tstart} 0 {tstart+medium} {vdd})
-
-* bias, missing on the fourth circuit
-IBIASA 0 ibiasa 10u
-RBIASA ibiasa 0 10meg
-IBIASB 0 ibiasb 10u
-RBIASB ibiasb 0 10meg
-IBIASC 0 ibiasc 10u
-RBIASC ibiasc 0 10meg
-RBIASD ibiasd 0 10meg
-
-* 50 MHz clock for 1000 cycles, PD and FASTCHG low, through 50 ohm
-VCLK   clk_in 0 pulse(0 {vdd} 0 {edge} {edge} 9n 20n 1000)
-RCLKA  clk_in clka 50
-RCLKB  clk_in clkb 50
-RCLKD  clk_in clkd 50
+* whole circuit, supply, bias, 50 MHz clock, PD low, pad at 0.9 V
+VDDW   vddw 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vdd*whole})
+IBIASW 0 ibiasw {wholebias}
+RBIASW ibiasw 0 10meg
+VCLK   clk_in 0 pulse(0 {vdd*whole} {clockdelay} {edge} {edge} 9n 20n)
+RCLK   clk_in clkw 50
 VLOW   low_in 0 0
-RPDA   low_in pda 50
-RPDB   low_in pdb 50
+RPDW   low_in pdw 50
+VINW   inw 0 {0.9*whole}
+RINW   inw padw 50
+XWHOLE padw outw ibiasw clkw pdw readyw vddw 0 gulpadbuffer
+CLOADW outw 0 5p
+CREADY readyw 0 20f
+
+* gpb_core, 1 ms supply ramp, PD and FASTCHG low
+VDDC   vddc 0 pwl(0 0 {tstart} 0 {tstart+slow} {vdd*core})
+IBIASC 0 ibiasc {10u*core}
+RBIASC ibiasc 0 10meg
 RPDC   low_in pdc 50
 RFCC   low_in fcc 50
-RPDD   low_in pdd 50
-
-* pad at 0.9 V through 50 ohm
-VIN    in 0 0.9
-RINA   in pada 50
-RINB   in padb 50
-RINC   in padc 50
-RIND   in padd 50
-
-XFAST   pada outa ibiasa clka pda readya vdda 0 gulpadbuffer
-XMEDIUM padb outb ibiasb clkb pdb readyb vddb 0 gulpadbuffer
-XSLOW   padc outc ibiasc pdc fcc biasokc vddc 0 gpb_core
-XNOBIAS padd outd ibiasd clkd pdd readyd vddd 0 gulpadbuffer
-CLOADA outa 0 5p
-CLOADB outb 0 5p
+VINC   inc 0 {0.9*core}
+RINC   inc padc 50
+XCORE  padc outc ibiasc pdc fcc biasokc vddc 0 gpb_core
 CLOADC outc 0 5p
-CLOADD outd 0 5p
-CREADYA readya 0 20f
-CREADYB readyb 0 20f
-CREADYD readyd 0 20f
-
-.csparam tend={tend} half={vdd/2} settled={tstart+medium+10u}
 
 .control
 set num_threads=1
-save v(pada) v(outa) v(readya) v(padb) v(outb) v(readyb) v(padc) v(outc) v(biasokc) v(readyd)
-tran 2n $&tend 0 20n
 
-* output error once started
-meas tran outa_end find v(outa) at=$&settled
-meas tran pada_end find v(pada) at=$&settled
-meas tran outb_end find v(outb) at=$&settled
-meas tran padb_end find v(padb) at=$&settled
-meas tran outc_end find v(outc) at=$&tend
-meas tran padc_end find v(padc) at=$&tend
-let error_fast_mv = abs(outa_end - pada_end) * 1000
-let error_medium_mv = abs(outb_end - padb_end) * 1000
-let error_slow_mv = abs(outc_end - padc_end) * 1000
+* ----------------------------------------------------------------------------
+*  100 ns ramp, whole circuit
+* ----------------------------------------------------------------------------
+save v(vddw) v(padw) v(outw) v(readyw)
+tran 2n 5u
+meas tran fast_ready_at when v(readyw)=0.9 rise=1
+meas tran fast_out_end find v(outw) at=4.99u
+meas tran fast_pad_end find v(padw) at=4.99u
+let fast_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.2) * (abs(v(outw) - fast_out_end) gt 0.001 * fast_out_end)
+meas tran fast_invalid_s integ fast_invalid from=0 to=4.99u
+let fast_error = abs(fast_out_end - fast_pad_end) * 1000
+let fast_invalid_ns = fast_invalid_s * 1e9
+let fast_ready_ns = fast_ready_at * 1e9
+set error_fast = "$&fast_error"
+set invalid_fast = "$&fast_invalid_ns"
+set ready_fast = "$&fast_ready_ns"
+
+* ----------------------------------------------------------------------------
+*  10 us ramp, whole circuit
+* ----------------------------------------------------------------------------
+alterparam ramp=10u
+reset
+save v(vddw) v(padw) v(outw) v(readyw)
+tran 2n 13u
+meas tran medium_ready_at when v(readyw)=0.9 rise=1
+meas tran medium_out_end find v(outw) at=12.99u
+meas tran medium_pad_end find v(padw) at=12.99u
+let medium_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.2) * (abs(v(outw) - medium_out_end) gt 0.001 * medium_out_end)
+meas tran medium_invalid_s integ medium_invalid from=0 to=12.99u
+let medium_error = abs(medium_out_end - medium_pad_end) * 1000
+let medium_invalid_ns = medium_invalid_s * 1e9
+let medium_ready_ns = medium_ready_at * 1e9
+set error_medium = "$&medium_error"
+set invalid_medium = "$&medium_invalid_ns"
+set ready_medium = "$&medium_ready_ns"
+
+* ----------------------------------------------------------------------------
+*  10 us ramp, IBIAS missing
+* ----------------------------------------------------------------------------
+alterparam wholebias=0
+reset
+save v(readyw)
+tran 2n 13u
+meas tran nobias_ready_max max v(readyw) from=0 to=13u
+set ready_nobias = "$&nobias_ready_max"
+
+* ----------------------------------------------------------------------------
+*  1 ms ramp, gpb_core
+* ----------------------------------------------------------------------------
+* The clock is stopped here, so a 1 us step limit is allowed. The supply
+* moves 1.8 mV in that time.
+alterparam whole=0
+alterparam core=1
+reset
+save v(vddc) v(padc) v(outc) v(biasokc)
+tran 2n 1.05m 0 1u
+meas tran slow_out_end find v(outc) at=1.049m
+meas tran slow_pad_end find v(padc) at=1.049m
+let slow_invalid = (v(biasokc) gt 0.5 * v(vddc)) * (v(vddc) gt 0.2) * (abs(v(outc) - slow_out_end) gt 0.001 * slow_out_end)
+meas tran slow_invalid_s integ slow_invalid from=0 to=1.049m
+let slow_error = abs(slow_out_end - slow_pad_end) * 1000
+let slow_invalid_ns = slow_invalid_s * 1e9
+
+* BIASOK is read from 0.3 ms (0.54 V of supply), so that the first millivolts of
+* supply do not count as a rise.
+let biasok_above = v(biasokc) - 0.5 * v(vddc)
+meas tran biasok_at when biasok_above=0 rise=1 td=0.3m
+meas tran slow_biasok_supply find v(vddc) at=biasok_at
+
+* ----------------------------------------------------------------------------
+*  Figures
+* ----------------------------------------------------------------------------
+let error_fast_mv = $error_fast
+let error_medium_mv = $error_medium
+let error_slow_mv = slow_error
 let error_mv = error_fast_mv
 if error_medium_mv gt error_mv
   let error_mv = error_medium_mv
@@ -82,20 +125,13 @@ end
 if error_slow_mv gt error_mv
   let error_mv = error_slow_mv
 end
+let ready_fast_ns = $ready_fast
+let ready_medium_ns = $ready_medium
+let ready_invalid_ns = $invalid_fast + $invalid_medium
+let biasok_invalid_ns = slow_invalid_ns
+let biasok_supply_v = slow_biasok_supply
+let ready_no_bias_v = $ready_nobias
 print error_fast_mv error_medium_mv error_slow_mv error_mv
-
-* time READY or BIASOK is high while OUT is more than 0.1 % from its final value
-let invalid_a = (v(readya) gt half) * (abs(v(outa) - outa_end) gt 0.001 * outa_end)
-let invalid_b = (v(readyb) gt half) * (abs(v(outb) - outb_end) gt 0.001 * outb_end)
-let invalid_c = (v(biasokc) gt half) * (abs(v(outc) - outc_end) gt 0.001 * outc_end)
-meas tran invalid_fast integ invalid_a from=0 to=$&settled
-meas tran invalid_medium integ invalid_b from=0 to=$&settled
-meas tran invalid_slow integ invalid_c from=0 to=$&tend
-let ready_invalid_ns = (invalid_fast + invalid_medium) * 1e9
-let biasok_invalid_ns = invalid_slow * 1e9
-print ready_invalid_ns biasok_invalid_ns
-
-* READY with IBIAS missing
-meas tran ready_no_bias_v max v(readyd) from=0 to=$&tend
-print ready_no_bias_v
+print ready_fast_ns ready_medium_ns ready_invalid_ns biasok_invalid_ns
+print biasok_supply_v ready_no_bias_v
 .endc

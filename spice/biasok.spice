@@ -19,11 +19,11 @@ XM2  PD_N PD VSS VSS sky130_fd_pr__nfet_01v8       w=0.5  l=0.5 ad=0.145 as=0.14
 * the bias is not valid, so the reference is 10 % higher until BIASOK rises.
 XM3  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L for mirror matching
 XM4  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units set 0.25 uA per unit
-XR1  REF_GATE REF_1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=550                                  $ 2.2 Mohm in four segments
-XR2  REF_1    REF_2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=550
-XR3  REF_2    REF_3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=550
-XR4  REF_3    REF_4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=550
-XR5  REF_4    REF_EN VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=250                                 $ hysteresis segment, 10 % of the total
+XR1  REF_GATE REF_1 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ 2.2 Mohm in four segments
+XR2  REF_1    REF_2 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
+XR3  REF_2    REF_3 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
+XR4  REF_3    REF_4 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
+XR5  REF_4    REF_EN VSS sky130_fd_pr__res_high_po_0p35 l=250                                 $ hysteresis segment, 10 % of the total
 XM5  REF_4    VALID_N REF_EN VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 250 kohm
 XM6  REF_EN   PD_N    VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 2.45 Mohm
 XM7  REF_GATE PD_N    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
@@ -34,9 +34,9 @@ XM7  REF_GATE PD_N    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 
 * BIAS_LOW is pulled up by twice the reference and down by the copy of one
 * reference diode, so it falls once IBIAS exceeds about half of 10 uA.
 XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units, twice the reference
-XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
+XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
+XM11 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
 XM12 BIAS_LOW PD_N     COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch, copy source stays at VSS
 XM13 COPY     VBN      VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ same device as each reference diode
 XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
@@ -48,7 +48,7 @@ XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 a
 * current beats half the reference, which places the threshold near 1.5 V and
 * lets it follow the NMOS thresholds across corners.
 XM15 STACK_FEED PD          VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ thick oxide, pA when off
-XR6  STACK_FEED STACK_TOP   VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=700                                 $ 0.7 Mohm sets about 0.15 V of the threshold
+XR6  STACK_FEED STACK_TOP   VSS sky130_fd_pr__res_high_po_0p35 l=700                                 $ 0.7 Mohm sets about 0.15 V of the threshold
 XM16 STACK_TOP  STACK_TOP   STACK_GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt, long L for a steady Vgs
 XM17 STACK_GATE STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=2   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ mirror master, same as XM16
 XM18 STACK_GATE PD          VSS VSS sky130_fd_pr__nfet_01v8   w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ clamps the mirror off in power-down
@@ -63,11 +63,11 @@ XM21 SUPPLY_LOW PD_N        VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.
 * the PMOS leakage while the supply is still below one threshold. The output
 * PMOS is thick oxide, so BIASOK cannot follow a low supply up.
 XM22 NOR_MID BIAS_LOW   VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L, two in series off in power-down
-XM23 VALID   SUPPLY_LOW NOR_MID VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM24 VALID   BIAS_LOW   VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM25 VALID   SUPPLY_LOW VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM23 VALID   SUPPLY_LOW NOR_MID VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ same as XM22
+XM24 VALID   BIAS_LOW   VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ LVT beats PMOS leakage
+XM25 VALID   SUPPLY_LOW VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as XM24
 XM26 VALID_N VALID      VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.12  as=0.12  pd=1.42 ps=1.42   $ long L keeps leakage low
-XM27 VALID_N VALID      VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM27 VALID_N VALID      VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ LVT, as in the NOR
 XM28 BIASOK  VALID_N    VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ wide for the weaker thick oxide
 XM29 BIASOK  VALID_N    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ drives the sequencer reset gate
 

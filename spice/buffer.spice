@@ -21,12 +21,12 @@ XAB X1 Y1 GP GN OUT ABN ABP PD VDD VSS classab
 XBIAS IBIAS PD FASTCHG BIASOK TAILN TAILP VBP VBPC VBNC ABN ABP VDD VSS bias
 
 * wire estimates
-CWNA NA VSS 10f
-CWNB NB VSS 10f
-CWPA PA VSS 10f
-CWPB PB VSS 10f
-CWGP GP VSS 5f
-CWGN GN VSS 5f
+CWNA NA VSS 10f  $ pair_n drain to summing
+CWNB NB VSS 10f  $ pair_n drain to summing
+CWPA PA VSS 10f  $ pair_p drain to summing
+CWPB PB VSS 10f  $ pair_p drain to summing
+CWGP GP VSS 5f   $ summing to output gate
+CWGN GN VSS 5f   $ summing to output gate
 
 .ends buffer_amp
 
@@ -38,6 +38,6 @@ CWGN GN VSS 5f
 XAMP INP OUT OUT IBIAS PD FASTCHG BIASOK VDD VSS buffer_amp
 
 * wire estimate, output and feedback
-CWOUT OUT VSS 40f
+CWOUT OUT VSS 40f  $ output route and INN feedback
 
 .ends buffer

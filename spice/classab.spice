@@ -9,44 +9,47 @@
 .subckt classab X1 Y1 GP GN OUT ABN ABP PD VDD VSS
 
 * power-down inverter
-XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic only, small
+XMI2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic only, small
 
 * NMOS bias stack, fed from ABN
-XMRN1 ABN ABN NS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN2 NS NS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN1 ABN ABN NS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of XMFN and XMABN
+XMRN2 NS NS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the NMOS output
 
 * PMOS bias stack, drained by ABP
-XMRP2 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRP1 ABP ABP PS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRP2 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1/16 of the PMOS output
+XMRP1 ABP ABP PS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ replica of XMFP and XMABP
 
 * floating current source, mirror branch
-XMFP Y1 ABP X1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMFN X1 ABN Y1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP Y1 ABP X1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as XMABP
+XMFN X1 ABN Y1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XMABN
 
 * class-AB control, output branch
-XMABP GN ABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMABN GP ABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABP GN ABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2.5 uA, three times NMOS width
+XMABN GP ABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, short L for speed
 
 * output pair, sixteen replicas each
-XMPO1 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPO2 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPO3 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPO4 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNO1 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO2 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO3 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO4 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO1 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 48/0.5 in all, 40 uA quiescent
+XMPO2 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMPO3 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMPO4 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMNO1 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16/0.5 in all, 40 uA quiescent
+XMNO2 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ finger
+XMNO3 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ finger
+XMNO4 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ finger
 
-* Miller compensation, zero moved off the right half-plane by the series poly
-XRZP GP MP VSS sky130_fd_pr__res_high_po w=1 l=5 
-XCMP MP OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XRZN GN MN VSS sky130_fd_pr__res_high_po w=1 l=5
-XCMN MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Miller compensation on the NMOS gate only
+* A Miller capacitor on GP would have to be recharged by the summing stage
+* whenever VDD moves, because GP follows VDD. On a 10 us supply ramp that
+* put 1.6 mV on OUT, so the whole capacitance sits on GN, and the floating
+* class-AB control carries the signal to GP.
+XRZN GN MN VSS sky130_fd_pr__res_high_po w=1 l=2.5                  $ zero resistor, halved with the doubled capacitance
+XCMN1 MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28                  $ 1.6 pF, two make 3.1 pF
+XCMN2 MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28                  $ unit
 
 * power-down clamps on the output gates and OUT
-XMPD1 GP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD2 GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD3 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD1 GP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS output off
+XMPD2 GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the NMOS output off
+XMPD3 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharges 5 pF in tens of ns
 
 .ends classab
