@@ -46,12 +46,15 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 *  100 ns ramp, whole circuit
 * ----------------------------------------------------------------------------
+* READY or BIASOK counts as high above half of its own supply, and only
+* above 0.5 V of supply. Below about one NMOS threshold every device is off,
+* BIASOK floats near mid-supply at ss_cold, and no gate can read a level.
 save v(vddw) v(padw) v(outw) v(readyw)
 tran 2n 5u
 meas tran fast_ready_at when v(readyw)=0.9 rise=1
 meas tran fast_out_end find v(outw) at=4.99u
 meas tran fast_pad_end find v(padw) at=4.99u
-let fast_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.2) * (abs(v(outw) - fast_out_end) gt 0.001 * fast_out_end)
+let fast_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.5) * (abs(v(outw) - fast_out_end) gt 0.001 * fast_out_end)
 meas tran fast_invalid_s integ fast_invalid from=0 to=4.99u
 let fast_error = abs(fast_out_end - fast_pad_end) * 1000
 let fast_invalid_ns = fast_invalid_s * 1e9
@@ -70,7 +73,7 @@ tran 2n 13u
 meas tran medium_ready_at when v(readyw)=0.9 rise=1
 meas tran medium_out_end find v(outw) at=12.99u
 meas tran medium_pad_end find v(padw) at=12.99u
-let medium_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.2) * (abs(v(outw) - medium_out_end) gt 0.001 * medium_out_end)
+let medium_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.5) * (abs(v(outw) - medium_out_end) gt 0.001 * medium_out_end)
 meas tran medium_invalid_s integ medium_invalid from=0 to=12.99u
 let medium_error = abs(medium_out_end - medium_pad_end) * 1000
 let medium_invalid_ns = medium_invalid_s * 1e9
@@ -101,7 +104,7 @@ save v(vddc) v(padc) v(outc) v(biasokc)
 tran 2n 1.05m 0 1u
 meas tran slow_out_end find v(outc) at=1.049m
 meas tran slow_pad_end find v(padc) at=1.049m
-let slow_invalid = (v(biasokc) gt 0.5 * v(vddc)) * (v(vddc) gt 0.2) * (abs(v(outc) - slow_out_end) gt 0.001 * slow_out_end)
+let slow_invalid = (v(biasokc) gt 0.5 * v(vddc)) * (v(vddc) gt 0.5) * (abs(v(outc) - slow_out_end) gt 0.001 * slow_out_end)
 meas tran slow_invalid_s integ slow_invalid from=0 to=1.049m
 let slow_error = abs(slow_out_end - slow_pad_end) * 1000
 let slow_invalid_ns = slow_invalid_s * 1e9

@@ -22,8 +22,9 @@ thin-oxide PMOS in the signal path is now ``pfet_01v8_lvt``.
 
 ``clamp_n`` was first drawn as fingers of 5 um. The kit bins
 ``nfet_g5v0d10v5`` by width, and the 5 um bin leaks more at short length,
-so the pad leakage at ff_hot and 85 C came out at 0.75 nA against 0.27 nA
-with 10 um fingers. Both clamps now use four fingers of 10 um.
+so the pad leakage at ff_hot and 85 C came out at 0.75 nA against 0.55 nA
+with 10 um fingers (leak bench, schematic). Both clamps now use four
+fingers of 10 um.
 
 1.3 Device currents lost in the stability sweep
 -----------------------------------------------
@@ -51,10 +52,13 @@ own, and ``bias`` instantiates it.
 1.6 Startup bench run time
 --------------------------
 
-With a maximum step of 20 ns the 1.05 ms startup transient took more than
-15 minutes of CPU at tt. The step is held short by the clock edges anyway
-while the clock runs, so the limit was raised to 1 us, which the slow
-supply ramp (1.8 mV per us) allows.
+The first startup bench simulated three whole circuits and gpb_core side
+by side over 1.05 ms. Every clock edge of every sequencer set the time
+step for all four, and one run at tt had not finished after 26 minutes of
+CPU. The bench now runs four transients one after another on the same
+netlist, switched by ``alterparam``, and the circuit that is not in use
+sits at 0 V with its clock stopped. The whole bench takes about 11 minutes
+at tt.
 
 1.7 Frame measure at the last time point
 ----------------------------------------
@@ -62,3 +66,32 @@ supply ramp (1.8 mV per us) allows.
 The frame bench read the final output exactly at the stop time, which
 ngspice reports as out of interval. The last reading is now taken 10 ns
 before the end, like every other step.
+
+1.8 Output error on a supply ramp
+---------------------------------
+
+On the 10 us supply ramp READY rose at tt and ff_hot while VDD was still
+rising, and OUT stood 1.6 mV (0.17 %) from its final value for as long as
+the ramp lasted. The error was proportional to the slope of VDD. Half of
+the Miller capacitance sat between GP and OUT, and GP must follow VDD, so
+the summing stage had to supply C dVDD/dt, which appeared as an input
+offset of about 0.3 uA over the input transconductance. The whole Miller
+capacitance now sits on GN. The ramp error fell to 0.15 mV, the phase
+margin stayed above 77 degrees at every corner and the rising settling
+time grew from 218 ns to 288 ns at tt (stability and settle benches,
+schematic).
+
+1.9 Clamp junction perimeters
+-----------------------------
+
+The clamp fingers of 10 um carried the drain and source perimeters of a
+5 um finger (10.58 um), so the sidewall leakage and capacitance on the pad
+were understated. They now carry 20.58 um.
+
+1.10 Sequencer with a loose tolerance
+-------------------------------------
+
+A frame run with ``reltol=1e-3`` gave READY after 17 gated clock edges
+instead of 75, and the synchroniser's two stages changed at the same
+edge. The logic itself was right, because the same netlist counted exactly
+75 edges at ``reltol=1e-4``. Every run keeps ``reltol=1e-4``.

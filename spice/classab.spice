@@ -8,9 +8,9 @@
 
 .subckt classab X1 Y1 GP GN OUT ABN ABP PD VDD VSS
 
-* power-down inverter
-XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic only, small
-XMI2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic only, small
+* power-down inverter, regular Vt at L = 0.5 um for low leakage
+XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low leakage
+XMI2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ low leakage
 
 * NMOS bias stack, fed from ABN
 XMRN1 ABN ABN NS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of XMFN and XMABN
@@ -51,5 +51,11 @@ XCMN2 MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28                  $ unit
 XMPD1 GP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS output off
 XMPD2 GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the NMOS output off
 XMPD3 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharges 5 pF in tens of ns
+
+* The bias stacks are pulled to their rails as well. Left floating, ABN
+* settles near 0.5 V on leakage and XMABN then passes microamps from the
+* clamped GP to GN at ff_hot.
+XMPD4 ABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regular Vt, little leakage when on
+XMPD5 ABP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMPD1
 
 .ends classab
