@@ -95,3 +95,28 @@ A frame run with ``reltol=1e-3`` gave READY after 17 gated clock edges
 instead of 75, and the synchroniser's two stages changed at the same
 edge. The logic itself was right, because the same netlist counted exactly
 75 edges at ``reltol=1e-4``. Every run keeps ``reltol=1e-4``.
+
+1.11 Powered-down current at ff_hot
+-----------------------------------
+
+The first run of the pdcurrent bench at ff_hot drew 5.9 uA with PD high
+and CLK low, against 19.6 nA at tt. An operating point listed three
+causes. ABN was left floating in power-down and settled near 0.5 V on
+leakage, so XMABN passed 3.8 uA from the clamped GP to GN. The three
+control inverters used an LVT PMOS at L = 0.35 um, which leaks 0.4 uA each
+when off at 85 C. The PMOS output devices (48 um of LVT) leak 0.74 uA into
+the OUT pull-down. ABN and ABP are now pulled to their rails in
+power-down and the inverters use regular-Vt devices at L = 0.5 um, which
+brought the operating point to 0.9 uA. The output devices are unchanged,
+so the stretch row stays unmet.
+
+1.12 BIASOK at a fraction of a volt
+-----------------------------------
+
+The first startup run at ss_cold counted 53 us of BIASOK high while OUT was
+invalid. All of it fell at a supply of 0.20 to 0.29 V, where every device is
+below threshold and BIASOK floats near mid-supply. No gate of the sequencer
+can read a level there, and BIASOK is low from 0.29 V until its trip at
+1.54 V, so the sequencer is reset before it can count. The bench counted
+from 0.2 V of supply. It now counts from 0.5 V, about one NMOS threshold at
+ss_cold.

@@ -74,12 +74,17 @@ case that fails, its severity, the fix adopted and the bench that covers it.
        output stage still lacks headroom.
      - Serious
      - BIASOK also requires the supply above a level set by two NMOS gate
-       voltages and a resistor drop, which tracks the buffer's own headroom.
-     - ``startup`` bench: ``biasok_invalid_ns`` on the 1 ms gpb_core ramp
+       voltages and a resistor drop. It rises at 1.38 to 1.54 V over the
+       corners. The Miller capacitance was moved to the NMOS output gate, so
+       that OUT holds its value while the supply is still rising.
+     - ``startup`` bench: ``biasok_invalid_ns`` on the 1 ms gpb_core ramp,
+       ``ready_invalid_ns`` on the 100 ns and 10 us ramps, ``biasok_supply_v``
+       (at most 1.65 V)
    * - F2
      - Phase margin and tracking are never checked within 0.3 V of a rail,
        where an output device leaves saturation.
      - Minor
      - The stability sweep runs from 0 V to VDD. The frame ends with steps to
        0.1 V and to VDD minus 0.1 V.
-     - ``stability`` bench, ``frame`` bench ``rail_error_mV``
+     - ``stability`` bench (worst margin and its level, levels with the loop
+       gain below unity), ``frame`` bench ``rail_error_mV``
