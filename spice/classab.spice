@@ -55,7 +55,7 @@ XMPD3 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * The bias stacks are pulled to their rails as well. Left floating, ABN
 * settles near 0.5 V on leakage and XMABN then passes microamps from the
 * clamped GP to GN at ff_hot.
-XMPD4 ABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regular Vt, little leakage when on
+XMPD4 ABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regular Vt, little leakage when off
 XMPD5 ABP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMPD1
 
 .ends classab
