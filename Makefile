@@ -16,7 +16,7 @@ CORNER  ?= tt
 
 all: venv wake_seq
 
-include mk/wake_seq.mk
+include $(sort $(wildcard mk/*.mk))
 
 # ----------------------------------------------------------------------------
 #  Python environment

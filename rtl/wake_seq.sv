@@ -4,7 +4,7 @@
 
 module wake_seq #(
     parameter int N_FAST  = 8,
-    parameter int N_READY = 75
+    parameter int N_READY = 45
 ) (
     input  logic CLK,
     input  logic PD,

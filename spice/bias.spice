@@ -70,12 +70,14 @@ XMAN ABN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.5
 XMAP ABP VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ unit, 2.5 uA from the PMOS stack
 
 * power-down switches
-XMPD1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ sinks the 10 uA IBIAS in power-down
-XMPD2 VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ minimum L, no DC load
-XMPD3 VBPD PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LVT minimum L, no DC load
-XMPD4 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMPD3
-XMPD5 VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMPD3
-XMPD6 VBNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMPD2
+* Every switch on a filtered or resistor-fed line is regular Vt at L = 0.5 um.
+* An off LVT switch leaks over 100 nA at ff_hot into the 108 kohm filters.
+XMPD1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ sinks the 10 uA IBIAS in power-down
+XMPD2 VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ behind XRFN, long L
+XMPD3 VBPD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ regular Vt, no DC load
+XMPD4 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ behind XRFP, regular Vt
+XMPD5 VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ fed through 86 kohm, regular Vt
+XMPD6 VBNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ fed through 86 kohm, long L
 
 * bias-valid detector
 XOK IBIAS PD BIASOK VDD VSS biasok  $ senses one unit copy of IBIAS

@@ -17,7 +17,8 @@ XMRN1 ABN ABN NS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMRN2 NS NS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the NMOS output
 
 * PMOS bias stack, drained by ABP
-XMRP2 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1/16 of the PMOS output
+XMRP2 PS PS VDDR VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1/16 of the PMOS output
+XMHR VDDR PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1/16 of the output header, same drop
 XMRP1 ABP ABP PS VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ replica of XMFP and XMABP
 
 * floating current source, mirror branch
@@ -29,10 +30,19 @@ XMABP GN ABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 XMABN GP ABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, short L for speed
 
 * output pair, sixteen replicas each
-XMPO1 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 48/0.5 in all, 40 uA quiescent
-XMPO2 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
-XMPO3 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
-XMPO4 OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMPO1 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 48/0.5 in all, 40 uA quiescent
+XMPO2 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMPO3 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+XMPO4 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+* output header
+* The LVT output PMOS leaks 0.7 uA at ff_hot with VDD across it in power-down.
+* A regular-Vt header in series is off then and leaks a few pA. Its drop at
+* the quiescent current is repeated in the replica by XMHR.
+XMH1 VDDO PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 40/0.35 in all, about 5 mV at 40 uA
+XMH2 VDDO PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ finger
+XMH3 VDDO PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ finger
+XMH4 VDDO PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ finger
+
 XMNO1 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16/0.5 in all, 40 uA quiescent
 XMNO2 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ finger
 XMNO3 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ finger
@@ -43,19 +53,19 @@ XMNO4 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * whenever VDD moves, because GP follows VDD. On a 10 us supply ramp that
 * put 1.6 mV on OUT, so the whole capacitance sits on GN, and the floating
 * class-AB control carries the signal to GP.
-XRZN GN MN VSS sky130_fd_pr__res_high_po w=1 l=2.5                  $ zero resistor, halved with the doubled capacitance
+XRZN GN MN VSS sky130_fd_pr__res_high_po_1p41 l=4                    $ zero resistor, 1.2 kohm at a kit width
 XCMN1 MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28                  $ 1.6 pF, two make 3.1 pF
 XCMN2 MN OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28                  $ unit
 
 * power-down clamps on the output gates and OUT
-XMPD1 GP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS output off
-XMPD2 GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the NMOS output off
+XMPD1 GP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS output off, regular Vt
+XMPD2 GN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the NMOS output off, long L
 XMPD3 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ discharges 5 pF in tens of ns
 
 * The bias stacks are pulled to their rails as well. Left floating, ABN
 * settles near 0.5 V on leakage and XMABN then passes microamps from the
 * clamped GP to GN at ff_hot.
 XMPD4 ABN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regular Vt, little leakage when off
-XMPD5 ABP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMPD1
+XMPD5 ABP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMPD1
 
 .ends classab

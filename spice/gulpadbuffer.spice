@@ -5,14 +5,17 @@
 * build (make wake_seq). The sign-off configuration supplies it to benches.
 
 .include gpb_core.spice
+.include pd_buf.spice
 
 .subckt gulpadbuffer PAD OUT IBIAS CLK PD READY VDD VSS
 
-XCORE PAD OUT IBIAS PD FASTCHG BIASOK VDD VSS gpb_core
-XSEQ  CLK PD BIASOK FASTCHG READY VDD VSS wake_seq
+XPDB  PD PD_INT VDD VSS pd_buf
+XCORE PAD OUT IBIAS PD_INT FASTCHG BIASOK VDD VSS gpb_core
+XSEQ  CLK PD_INT BIASOK FASTCHG READY VDD VSS wake_seq
 
 * wire estimates, sequencer to bias
 CWFC FASTCHG VSS 10f
 CWOK BIASOK VSS 10f
+CWPD PD_INT VSS 20f
 
 .ends gulpadbuffer
