@@ -14,7 +14,7 @@ CORNER  ?= tt
 
 .PHONY: all venv sim frame test clean
 
-all: venv wake_seq
+all: venv wake_seq layout
 
 include $(sort $(wildcard mk/*.mk))
 

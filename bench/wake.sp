@@ -45,6 +45,7 @@ let fastchg_ns = (fastchg_at - trel - edge / 2) * 1e9
 * reset release, so the count from it is fixed by the logic alone.
 let period = 20n
 let wake_cycles = floor((ready_at - edge / 2) / period) - floor((biasok_at - edge / 2) / period)
+let release_cycles = floor((ready_at - edge / 2) / period) - floor(trel / period)
 
 * output error when READY rises
 meas tran out_ready find v(out) at=$&ready_at
@@ -59,5 +60,5 @@ meas tran idd_track avg i(VDD) from=$&track_from to=$&tend
 let idd_active_ua = -idd_count * 1e6
 let idd_tracking_ua = -idd_track * 1e6
 
-print wake_ns wake_cycles biasok_ns fastchg_ns ready_error_pct idd_active_ua idd_tracking_ua
+print wake_ns wake_cycles release_cycles biasok_ns fastchg_ns ready_error_pct idd_active_ua idd_tracking_ua
 .endc
