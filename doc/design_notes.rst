@@ -120,3 +120,46 @@ can read a level there, and BIASOK is low from 0.29 V until its trip at
 1.54 V, so the sequencer is reset before it can count. The bench counted
 from 0.2 V of supply. It now counts from 0.5 V, about one NMOS threshold at
 ss_cold.
+
+1.13 Powered-down current of the output PMOS
+--------------------------------------------
+
+The stretch row for the powered-down current read 872 nA at ff_hot against
+200 nA, and 0.74 uA of it was the 48 um LVT output PMOS, which sees the
+whole supply while OUT is pulled low. At 85 C on the ff models an off
+``pfet_01v8_lvt`` of 48/0.5 leaks 724 nA at 1.95 V, while a regular-Vt
+``pfet_01v8`` of the same size leaks 17 pA and one of 20/0.35 leaks 4 pA
+(DC runs of single devices). Four regular-Vt headers of 10/0.35 now sit
+between VDD and the output PMOS sources and are off while PD is high. A
+header of one sixteenth the width feeds the PMOS replica, so the
+translinear loop sees the same drop of about 5 mV. This was the first
+attempt, and it brought the figure to 151.7 nA at ff_hot (``signoff sim
+signoff/gulpadbuffer.toml pdcurrent --corner ff_hot``, schematic). The
+frame at ss_cold still settles to 0.18 mV at VDD minus 0.1 V.
+
+1.14 Guard-ring corners of the clamps
+-------------------------------------
+
+The first drawn clamps failed li.3 in both DRC decks at the four corners of
+each guard ring, because the vertical local-interconnect strips stopped
+0.12 um short of the horizontal ones. The vertical strips now run through
+the corners.
+
+1.15 Clamp junctions against the drawn fingers
+----------------------------------------------
+
+The schematic gave every clamp finger a full diffusion strip on both sides,
+while the drawn fingers share their source and drain strips with their
+neighbours. The schematic now carries the drawn areas and perimeters, so
+the drain area of each clamp is half the earlier figure and the schematic
+and the extracted netlist hold the same junctions.
+
+1.16 ESD probes after extraction
+--------------------------------
+
+Extraction renames the clamp devices (X0 to X4, with the drain and source of
+two fingers exchanged), so the ESD bench could no longer read
+``@m.xdut.xclamp_n.xm1`` and its siblings. The bench now copies PAD, the two
+GATE nets and VDD onto replica fingers of the same devices and reads their
+drain currents. On the schematic the replicas agree with the direct reading
+to 0.01 % (1.018 mA at tt).
