@@ -163,3 +163,36 @@ two fingers exchanged), so the ESD bench could no longer read
 GATE nets and VDD onto replica fingers of the same devices and reads their
 drain currents. On the schematic the replicas agree with the direct reading
 to 0.01 % (1.018 mA at tt).
+
+1.17 Summing sources on the filtered bias line
+----------------------------------------------
+
+Top sources of 13/2 in the summing stage, which would have halved their
+share of the offset, left OUT 0.28 % off when READY rose at ss_cold (wake
+bench), against 0.0004 % before. Their gate area slowed the filtered VBP
+line after FASTCHG fell, so XM6 carried less than the NMOS tail for a
+while. The top sources stay at 5/1.
+
+1.18 Bottom mirror length against phase margin and headroom
+-----------------------------------------------------------
+
+A bottom mirror of 4/4 units cost 7.6 degrees of phase margin at ff_hot
+(76.8 to 69.2 degrees) from its gate capacitance on Y1, and units of
+2.5/2.5 raised Y1 so far that X1, about 1 V above it, pushed XM5 into
+triode at fs, 1.95 V and 85 C, with -4.9 mV of systematic offset. The
+mirror now uses 5/2 units, and its cascodes are twice as wide to keep the
+mirror in saturation.
+
+1.19 Slow DC sweep in the overlap bench
+---------------------------------------
+
+The overlap bench first swept the input with ``dc`` and took about 30 s a
+mismatch sample, because every sweep point fell back to gmin stepping. It
+now ramps the input slowly in a transient, at about 0.3 s a sample.
+
+1.20 Supply ramp of the BIASOK bench
+------------------------------------
+
+The first BIASOK threshold deck ramped to a fixed 2 V and never used the
+supply parameter, and signoff refused it at the corners. The ramp now ends
+at the corner's supply.

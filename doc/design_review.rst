@@ -88,3 +88,76 @@ case that fails, its severity, the fix adopted and the bench that covers it.
        0.1 V and to VDD minus 0.1 V.
      - ``stability`` bench (worst margin and its level, levels with the loop
        gain below unity), ``frame`` bench ``rail_error_mV``
+
+2. Review of the first whole circuit
+====================================
+
+The first whole circuit was read device by device and run outside CI at
+the crossings and with mismatch. Each fault found is listed below with its
+fix and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At tt, 100 mismatch samples gave an offset sigma of 2.8 mV at 0.9 V,
+       4.2 mV at 0.4 V and 4.7 mV at VDD minus 0.1 V, and the offset bench
+       read only 0.9 V. The summing stage's sources and bottom mirror counted
+       as much as the pairs.
+     - Serious
+     - The offset bench reads 0.1, 0.4, 0.9, 1.4 V and VDD minus 0.1 V. The
+       bottom mirror moved to 5/2 units and its cascodes to 20/0.5. The top
+       sources stay 5/1, because larger ones slowed the filtered VBP line
+       after fast charge. 3 sigma plus the systematic error stays over 5 mV
+       at every level, and section 5 of the offset report says what pair
+       area would reach it and what pad capacitance that costs.
+     - ``offset`` bench, 30 samples, stretch rows ``offset_*_mean`` and
+       ``offset_*_3sigma`` at each level
+   * - D2
+     - At tt a 10 ns runt to 0.65 V on PD moved OUT by 22.5 mV for 34 ns while
+       READY stayed high, because the analog switches conduct from about
+       0.5 V.
+     - Moderate
+     - PD passes a Schmitt buffer (pd_buf) at the top level, and the analog
+       switches and the sequencer both take its output. Runts of 0.65 V and
+       1.0 V leave PD_INT below 2 mV, and runts of 1.25 V and VDD drop READY.
+     - ``runt`` bench, row ``pd_runt`` (runts that leave READY high while OUT
+       moves more than 0.1 %, held at 0)
+   * - D3
+     - At ff_hot the LVT power-down switches leaked 135 and 170 nA into the
+       filtered lines VBP and VBPC and 126 nA into GP.
+     - Moderate
+     - Every switch on a filtered, resistor-fed or high-impedance line
+       (bias XMPD2 to XMPD6, classab XMPD1, XMPD2 and XMPD5) is regular Vt at
+       L = 0.5 um.
+     - ``stability`` bench prints ``summing_source_uA`` at every corner
+   * - D4
+     - A clamp gate whose length steps along its width extracts as one device
+       of averaged length. classab XRZN was res_high_po at w = 1 um, which is
+       no kit width.
+     - Moderate
+     - The clamps are drawn as separate rectangular fingers at each length.
+       XRZN is ``res_high_po_1p41`` at l = 4 um (1.20 kohm against
+       1.19 kohm before).
+     - LVS of ``signoff/clamp_n.toml`` and ``signoff/clamp_p.toml``, and the
+       planted layout fault ``clamp_trigger_long_l``, which LVS catches
+   * - D5
+     - READY came 1701 ns after the release at ss_cold, while OUT was within
+       0.1 % after 622 ns, and a miscount of the sequencer failed no row.
+     - Minor
+     - N_READY is 45 in place of 75. The wake bench prints the CLK edges from
+       BIASOK to READY, which must be 47 or 48.
+     - ``wake`` bench, rows ``wake_time`` and ``wake_count``
+   * - C1
+     - The pad leakage at sf, 1.95 V and 85 C was 1.23 nA on the schematic,
+       2.2 times the worst sign-off corner.
+     - Minor
+     - None in the circuit, because the figure stays under 2 nA. The case is
+       kept as a row on the extracted clamps (1.22 nA).
+     - ``signoff/leak_sf.toml``, row ``pad_leakage_sf``
