@@ -31,14 +31,31 @@ CLOAD out 0 5p
 .control
 set num_threads=1
 
+* summing stage top sources at 0.9 V
+* The pair fingers are renumbered once a pair is drawn, so every current is
+* taken from undrawn blocks. The figure is the weaker of the two sides
+* (XM6 into NA, XM5 into NB), so a leak that starves either shows.
+save all @m.xdut.xsum.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm6b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm6c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm6d.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xsum.xm5a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm5c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsum.xm5d.msky130_fd_pr__pfet_01v8_lvt[id]
+alter VIN dc = 0.9
+op
+let source_a = abs(@m.xdut.xsum.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm6b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm6c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm6d.msky130_fd_pr__pfet_01v8_lvt[id])
+let source_b = abs(@m.xdut.xsum.xm5a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm5c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xm5d.msky130_fd_pr__pfet_01v8_lvt[id])
+let summing_source_ua = source_a * 1e6
+if source_b lt source_a
+  let summing_source_ua = source_b * 1e6
+end
+print summing_source_ua
+
 * tail currents over the input range
-* device currents are kept only when saved before the sweep
-save all @m.xdut.xpn.xma1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xpn.xma2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xpn.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xpn.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xpp.xma1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xma2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xma3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xma4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xmb2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xmb3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpp.xmb4.msky130_fd_pr__pfet_01v8_lvt[id]
+* Each tail is the current of its mirror in the bias block. A mirror whose
+* pair is off falls into triode and carries no current, so it marks where
+* its pair conducts.
+save all @m.xdut.xbias.xmtn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xmtp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp4.msky130_fd_pr__pfet_01v8_lvt[id]
 dc VIN 0 $&supply 0.01
-let tail_n = @m.xdut.xpn.xma1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpn.xma2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpn.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpn.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
-let tail_p = (@m.xdut.xpp.xma1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xma2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xma3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xma4.msky130_fd_pr__pfet_01v8_lvt[id])
-let tail_p = tail_p + (@m.xdut.xpp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xmb2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xmb3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpp.xmb4.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_n = abs(@m.xdut.xbias.xmtn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn4.msky130_fd_pr__nfet_01v8[id])
+let tail_p = abs(@m.xdut.xbias.xmtp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp4.msky130_fd_pr__pfet_01v8_lvt[id])
 let both_on = (tail_n gt 5e-6) * (tail_p gt 5e-6)
 let none_on = (tail_n lt 5e-6) * (tail_p lt 5e-6)
 let overlap_mv = mean(both_on) * length(both_on) * 10
