@@ -196,3 +196,32 @@ now ramps the input slowly in a transient, at about 0.3 s a sample.
 The first BIASOK threshold deck ramped to a fixed 2 V and never used the
 supply parameter, and signoff refused it at the corners. The ramp now ends
 at the corner's supply.
+
+1.21 PMOS pair input capacitance
+--------------------------------
+
+The drawn pair_p shows 76 fF of input capacitance at tt (84 fF at ss_cold)
+with INN following INP and the tail biased, against 20 fF, its half of the
+40 fF that the pad capacitance budget gives both pairs. The schematic shows
+71 fF at tt. The n-well is tied to VDD, so the body effect keeps the tail
+from following the gates fully and about a quarter of the gate capacitance
+is not bootstrapped. A well tied to TAIL gave 6 to 27 fF on the schematic,
+but it changes the cell's ports and turns the pair off sooner at ss_cold.
+The row stays open. The whole pad capacitance is 166 fF against 500 fF.
+
+1.22 Drain balance in the ABBA pair
+-----------------------------------
+
+In the first drawn pair_n, DRAIN_A had two diffusion strips and DRAIN_B one,
+and extraction gave 4.3 fF against 2.8 fF. Every drain strip now runs to the
+lowest drain bus, the buses are ordered DRAIN_A, TAIL, DRAIN_B, and the lone
+strip is widened, which gives 4.48 fF against 4.44 fF. A first version of
+the widening rule also caught TAIL and shorted it to DRAIN_B, which LVS
+found. It now applies to drain nets only.
+
+1.23 ABBA BAAB on one diffusion strip
+-------------------------------------
+
+pair_p cannot be drawn as one unbroken strip in the order ABBA BAAB, because
+the middle drain would be shared by an A and a B finger. It is drawn as two
+strips with a poly dummy between them, which keeps the gate pitch.
