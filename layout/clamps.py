@@ -54,21 +54,24 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def column(cell, layer, x0, y0, y1, size=0.17, pitch=0.34):
-    """Square cuts in one column, centred in y0..y1."""
-    count = int((y1 - y0 - size) / pitch + 1e-9) + 1
-    start = round(((y0 + y1) - (count - 1) * pitch - size) / 2 / 0.005) * 0.005
+def cuts(cell, layer, fixed, low, high, vertical, size=0.17, pitch=0.34):
+    """Square cuts in one line, centred in low..high."""
+    count = int((high - low - size) / pitch + 1e-9) + 1
+    start = round(((low + high) - (count - 1) * pitch - size) / 2 / 0.005) * 0.005
     for index in range(count):
-        y = start + index * pitch
-        rect(cell, layer, x0, y, x0 + size, y + size)
+        along = start + index * pitch
+        if vertical:
+            rect(cell, layer, fixed, along, fixed + size, along + size)
+        else:
+            rect(cell, layer, along, fixed, along + size, fixed + size)
 
 
-def row(cell, layer, y0, x0, x1, size=0.17, pitch=0.34):
-    count = int((x1 - x0 - size) / pitch + 1e-9) + 1
-    start = round(((x0 + x1) - (count - 1) * pitch - size) / 2 / 0.005) * 0.005
-    for index in range(count):
-        x = start + index * pitch
-        rect(cell, layer, x, y0, x + size, y0 + size)
+def column(cell, layer, x0, y0, y1, **spacing):
+    cuts(cell, layer, x0, y0, y1, True, **spacing)
+
+
+def row(cell, layer, y0, x0, x1, **spacing):
+    cuts(cell, layer, y0, x0, x1, False, **spacing)
 
 
 def label(cell, text, layer, x, y):
