@@ -26,7 +26,7 @@ def main(source, target):
     lower.set_ylabel("READY (V)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    upper.set_title("Whole-circuit frame at tt, transistor-level schematic")
+    upper.set_title("Whole-circuit frame at tt, transistors with the extracted core")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
