@@ -159,5 +159,5 @@ fix and the bench or run that covers it.
        2.2 times the worst sign-off corner.
      - Minor
      - None in the circuit, because the figure stays under 2 nA. The case is
-       kept as a row on the extracted clamps (1.22 nA).
+       kept as a row on the extracted core (1.22 nA).
      - ``signoff/leak_sf.toml``, row ``pad_leakage_sf``

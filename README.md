@@ -159,7 +159,7 @@ areas below are those that signoff reported in the same run.
 ![Drawn core cells, from left clamp_n, clamp_p, pair_n and pair_p](doc/core_layout.png)
 
 The frame plot below comes from `make frame` (the frame bench at tt, drawn
-core extracted) on the same commit.
+core extracted), run on the same circuit after that sign-off run.
 
 ![Whole-circuit frame at tt](doc/frame_tt.png)
 
