@@ -53,24 +53,24 @@ def rect(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
-def cut_column(cell, layer, x, y0, y1, size, space):
-    """Cuts centred on x, spread evenly between y0 and y1."""
-    count = int((y1 - y0 - size) // (size + space)) + 1
+def cut_line(cell, layer, fixed, low, high, size, space, vertical):
+    """Cuts centred on the line at fixed, spread evenly between low and high."""
+    count = int((high - low - size) // (size + space)) + 1
     pitch = size + space
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        x, y = snap(x), snap(start + index * pitch)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    centres = [snap(start + index * pitch) for index in range(count)]
+    for along in centres:
+        x, y = (snap(fixed), along) if vertical else (along, snap(fixed))
         rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    return [snap(start + index * pitch) for index in range(count)]
+    return centres
+
+
+def cut_column(cell, layer, x, y0, y1, size, space):
+    return cut_line(cell, layer, x, y0, y1, size, space, vertical=True)
 
 
 def cut_row(cell, layer, y, x0, x1, size, space):
-    count = int((x1 - x0 - size) // (size + space)) + 1
-    pitch = size + space
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        x, y = snap(start + index * pitch), snap(y)
-        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cut_line(cell, layer, y, x0, x1, size, space, vertical=False)
 
 
 def via1(cell, x, y):

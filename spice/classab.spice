@@ -34,6 +34,7 @@ XMPO1 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=
 XMPO2 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
 XMPO3 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
 XMPO4 OUT GP VDDO VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ finger
+
 * output header
 * The LVT output PMOS leaks 0.7 uA at ff_hot with VDD across it in power-down.
 * A regular-Vt header in series is off then and leaks a few pA. Its drop at
