@@ -38,7 +38,7 @@ sim: all
 # The main job: the whole circuit through one frame at the typical corner
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
-	$(PYTHON) scripts/plot_frame.py build/signoff/gulpadbuffer.sim.frame/spec/frame/tt/frame.dat doc/frame_tt.png
+	$(PYTHON) scripts/plot_frame.py build/signoff/gulpadbuffer.sim.frame/spec/frame/tt/frame.dat build/frame_tt.png
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off

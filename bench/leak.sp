@@ -50,6 +50,11 @@ end
 echo "leak_on_nA = $&leak_on"
 echo "leak_off_nA = $&leak_off"
 echo "leak_nA = $&leak"
+
+* curves for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata leak.dat v(sweep) i(VPADON) i(VPADOFF)
 .endc
 
 .end

@@ -70,6 +70,14 @@ set pmlevel = -1
 set fcmax = 0
 set flat = 0
 set index = 0
+
+* curves for the datasheet plot
+* The loop gain files (loop_0, loop_1, ...) carry no extension, because
+* ngspice reads a dot after a variable as part of the variable's name.
+set wr_singlescale
+set wr_vecnames
+echo "level_v peak_db margin_deg crossover_hz" > margins.dat
+
 repeat $&npoints
   let level = $index * $&step
   alter VIN dc = $&level
@@ -78,6 +86,7 @@ repeat $&npoints
   let gain = -v(out) / v(inn)
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)
+  wrdata loop_$index gain_db phase
   * At a rail the output stage is in triode and the gain may stay under 0 dB
   * at every frequency. Such a level cannot ring, and is counted apart.
   let peak_db = vecmax(gain_db)
@@ -92,9 +101,11 @@ repeat $&npoints
     if fc_now gt $fcmax
       set fcmax = $&fc_now
     end
+    echo "$&level $&peak_db $&margin $&fc_now" >> margins.dat
   else
     let flat = $flat + 1
     set flat = $&flat
+    echo "$&level $&peak_db none none" >> margins.dat
   end
   let next = $index + 1
   set index = $&next

@@ -225,3 +225,61 @@ found. It now applies to drain nets only.
 pair_p cannot be drawn as one unbroken strip in the order ABBA BAAB, because
 the middle drain would be shared by an A and a B finger. It is drawn as two
 strips with a poly dummy between them, which keeps the gate pitch.
+
+1.24 PMOS pair input capacitance, third attempt
+-----------------------------------------------
+
+The pair_p fingers were cut to half and to a quarter of their width in a
+copy of the tree, and the ``cin`` bench ran on the schematic at ss_cold
+(``signoff sim signoff/pair_p.toml cin --corner ss_cold --schematic``). Half
+the width gave 39.8 fF and a quarter gave 20.3 fF, both at 1.2 V, so even
+the quarter misses the 20 fF row before extraction adds its share. The
+gate overlap to the drains, which sit at the fixed cascode sources, is not
+bootstrapped at any width. A quarter of the area would double the pair's
+offset sigma, which already sets the 3-sigma offset near 0.1 V. The pair
+stays at 80/0.5 a side. The row keeps its three attempts (notes 1.21 and
+this one) in signoff/pair_p.toml and stays open, and the whole pad
+capacitance is 172 fF against 500 fF.
+
+1.25 Falling slew under its first-cut target
+--------------------------------------------
+
+The model bench measures the slew rate between 30 % and 70 % of a step
+from 0.1 V to VDD minus 0.1 V and back. The falling rate is 2.87 V/us at tt
+and 2.46 V/us at ss_cold, under the 3 V/us that the architecture's
+first-cut targets give, while the rising rate is 5 to 7 V/us. The device
+that limits the falling rate has not been traced yet. No row
+of the specification is missed, because the 1.4 to 0.4 V step settles in
+485.8 ns at worst. The model takes both rates apart, so its settling
+agrees with the transistors' in both directions.
+
+1.26 Model settling without the loop zero
+-----------------------------------------
+
+The first model had two poles and unequal slew rates. Its 0.1 % settling
+time differed from the transistors' by 36 % at ss_cold, because the
+transistors' rising step ends in a slow tail that two poles cannot give.
+The closed-loop AC response shows a zero while the NMOS pair conducts, so
+the model now feeds a share of the slewing current past the Miller
+integrator at that zero, fitted from the AC runs alone. The error is 8.4 %
+at tt, 14.2 % at ss_cold and 17.9 % at ff_hot (model bench).
+
+1.27 Timestep collapse in the long frame train
+----------------------------------------------
+
+One frame train at ff_hot, with every step of the input range in a single
+transient, cut its timestep to about 1 ps in a settled frame and ran for
+minutes, while the same steps in a short run were fine. ``make frames`` now
+runs the train in pieces of 40 steps, each from the operating point at its
+first level, with Gear integration and reltol = 1e-5.
+
+1.28 Unknown outputs at gate level with CLK high in reset
+---------------------------------------------------------
+
+The reset test on the kit-cell netlist gave 30 unknown outputs in 15 of 72
+runs, every one with CLK held high through the reset and its release. The
+clock-gate latch had never been open, so the gated clock was X, and the
+kit's flip-flop model gives X when its reset lifts under an unknown clock
+unless D equals Q. The RTL run was clean. The counter now adds ``released``
+rather than 1, so D equals Q when the reset lifts, and the netlist run is
+clean too. The logic bench sums both runs in each figure.

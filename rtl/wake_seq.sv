@@ -58,7 +58,10 @@ module wake_seq #(
             FASTCHG <= 1'b1;
             READY   <= 1'b0;
         end else begin
-            count <= count + 1'b1;
+            // Counting only while released keeps D equal to Q when the reset
+            // lifts, so the kit's flip-flop models stay known at gate level
+            // even if the gated clock is still unknown then.
+            count <= count + WIDTH'(released);
             if (count == WIDTH'(N_FAST - 1))
                 FASTCHG <= 1'b0;
             if (count == WIDTH'(N_READY - 1))

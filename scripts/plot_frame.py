@@ -2,6 +2,7 @@
 #  plot_frame.py    datasheet plot of the whole-circuit frame
 # ============================================================================
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -9,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import waveform
+from plot_datasheet import caption, netlist_caption, run_label
 
 
 def main(source, target):
@@ -26,12 +28,14 @@ def main(source, target):
     lower.set_ylabel("READY (V)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    upper.set_title("Whole-circuit frame at tt, transistors with the extracted core")
-    figure.tight_layout()
+    folder = Path(source).parent
+    upper.set_title(f"Whole-circuit frame at {folder.name} ({run_label(folder)})", fontsize=10)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, netlist_caption(folder))
     figure.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_frame.py FRAME_DAT PNG")
-    main(sys.argv[1], sys.argv[2])
+    waveform.run(lambda: main(sys.argv[1], sys.argv[2]))

@@ -1,0 +1,868 @@
+=======================================
+gulpadbuffer protected analog input
+=======================================
+
+1. Design
+=========
+
+gulpadbuffer is a protected analog input macro for an X-ray detector readout
+chip in SKY130 (sky130A). Two gate-coupled thick-oxide clamps hold the pad
+with little leakage, and a rail-to-rail class-AB unity-gain buffer drives the
+5 pF sampling capacitor of the ADC. The buffer is powered down between
+frames. A clocked sequencer wakes it, releases the fast charge of the bias
+lines and raises READY once the output has settled.
+
+::
+
+               VDD ─────────┬──────────────────────────────────────────┐
+                         clamp_p
+     PAD ──────┬────────────┤
+               │         clamp_n
+               │
+               └── INP ─► pair_n ─┐
+                          pair_p ─┴─► summing ─► classab ─┬─► OUT ── 5 pF
+                   INN ◄──────────────────────────────────┘
+     IBIAS ─► bias ─► tails, cascodes, class-AB bias, BIASOK
+     PD ────► pd_buf ─► bias, classab, wake_seq
+     CLK ───► wake_seq ─► FASTCHG, READY
+
+Each clamp is an ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` whose channel
+length changes along its width. A quarter of the width at L = 0.5 um sets the
+trigger, and three quarters at L = 1 um carry the current with little
+leakage. The gate is coupled to the pad by the drain overlap and tied to its
+rail through about 9 kohm of ``res_high_po``, so a full pad edge lifts it by
+188 mV at most at the sign-off corners and the clamp stays off for signals.
+
+The buffer has complementary ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` input
+pairs, which overlap by more than 600 mV in mid-range at the slow, cold
+corner. A folded cascode sums the four drain currents, and a floating
+class-AB control sets the quiescent current of the common-source output pair
+at 40 uA. The Miller capacitance (3.1 pF on ``cap_mim_m3_1``) sits on the
+NMOS output gate only, so that OUT holds its value while the supply ramps.
+Every bias line is mirrored from the external 10 uA. The tail and summing
+mirror lines are filtered with a 200 ns time constant, which FASTCHG
+bypasses while the lines charge.
+
+PD passes a Schmitt buffer before it reaches the analog power-down switches
+and the sequencer, so a runt acts on both or on neither. While PD is high the
+mirrors are pulled to their off rails, a regular-Vt header cuts the output
+PMOS from VDD and OUT is pulled to VSS. BIASOK rises once a mirrored copy of
+IBIAS exceeds half its nominal value and the supply exceeds a level that
+lies between 1.38 and 1.65 V over the corners and mismatch.
+
+2. Pins
+=======
+
+The macro has the pins below, in the order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - PAD
+     - inout
+     - Protected analog input, 0 to VDD
+   * - OUT
+     - output
+     - Buffer output into the 5 pF ADC sampling capacitor
+   * - IBIAS
+     - input
+     - 10 uA bias current into the macro, sunk to VSS while PD is high
+   * - CLK
+     - input
+     - Wake-up clock, 50 MHz
+   * - PD
+     - input
+     - Power-down, active high, asynchronous
+   * - READY
+     - output
+     - High once OUT has settled after PD falls
+   * - VDD
+     - supply
+     - 1.7 to 1.95 V
+   * - VSS
+     - supply
+     - Ground and substrate
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.70 V
+     - 1.80 V
+     - 1.95 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - IBIAS, current source with 10 Mohm beside it
+     -
+     - 10 uA
+     -
+   * - CLK frequency
+     -
+     - 50 MHz
+     -
+   * - Load on OUT
+     -
+     - 5 pF
+     -
+   * - PAD voltage
+     - 0 V
+     -
+     - VDD
+   * - Source impedance of PAD, PD and CLK in the testbenches
+     -
+     - 50 ohm, 1 ns edges
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and
+ff_hot (ff, 1.95 V, 85 C), with the resistors and capacitors at their
+typical, high and low values in that order. The pad leakage row is taken at
+85 C at every corner.
+
+4. Power-down, wake-up and READY
+================================
+
+PD is asynchronous. Raising it drops READY at once, turns every mirror and
+the output pair off and pulls OUT to VSS, so every wake-up starts from the
+same state. Falling PD starts the bias, and BIASOK rises once the bias
+current and the supply are valid. The sequencer leaves reset with BIASOK,
+passes the release through a two-stage synchroniser, releases FASTCHG 8
+counted cycles later and raises READY 45 counted cycles after the release.
+The diagram below shows one wake-up with the pad at 1.4 V and a 50 MHz
+clock.
+
+::
+
+                 0       ~160 ns      ~340 ns                ~1.09 us
+                 :          :            :                       :
+     PD      ‾‾‾‾\__________:____________:_______________________:_____/‾‾‾
+     BIASOK  ____:__________/‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾\___
+     FASTCHG ‾‾‾‾:‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________:_____/‾‾‾
+     READY   ____:_______________________________________________/‾‾‾‾‾\___
+     OUT     0 V :  slews to 1.4 V and settles on the filtered bias :  to 0 V
+                 :          : 2 + 8 CLK  :   37 CLK              :
+
+The times below come from the ``wake`` bench of run R1 (section 5), on the
+whole circuit (drawn core extracted, the other blocks and
+the sequencer's kit cells as schematic). Each time counts from the PD
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event
+     - tt
+     - ss_cold
+     - ff_hot
+   * - BIASOK rises
+     - 158.5 ns
+     - 170.3 ns
+     - 150.6 ns
+   * - FASTCHG falls
+     - 340.5 ns
+     - 360.8 ns
+     - 340.4 ns
+   * - READY rises (wake_time, at most 2000 ns)
+     - 1080.6 ns
+     - 1100.9 ns
+     - 1080.5 ns
+   * - OUT error when READY rises (at most 0.1 %)
+     - 0.0005 %
+     - 0.0134 %
+     - 0.0002 %
+   * - CLK rising edges from BIASOK to READY
+     - 47
+     - 47
+     - 47
+   * - Supply current while counting
+     - 107.7 uA
+     - 124.7 uA
+     - 127.9 uA
+
+READY is never high while PD is high or BIASOK is low. A PD runt of 0.65 V
+to VDD after READY acts on both the analog switches and the sequencer or on
+neither (``runt`` bench, no miss at any corner).
+
+5. Electrical characteristics
+=============================
+
+The figures of this section come from two sign-off runs, named in the
+tables as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - Command and tree
+   * - R1
+     - ``signoff run signoff/gulpadbuffer.toml --only faults`` on the tree of
+       this datasheet (2026-12-23). Its clean pass runs every row at every
+       corner before the faults are planted. The flow rows read the reports
+       of ``make flow`` on the same tree.
+   * - R2
+     - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
+       configurations of the drawn cells and signoff/leak_sf.toml. The
+       clamps and pairs have not changed since.
+
+In both runs the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were
+simulated as extracted by Magic, with capacitance only, and bias, biasok,
+summing, classab, pd_buf and the sequencer's kit cells as their schematics,
+at tt, ss_cold and ff_hot. The table gives every row of the specification,
+its worst figure over the corners and where it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 10 20 18
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Pad leakage at 85 C, buffer on or off, pad 0 to VDD
+     - at most 2 nA
+     - 0.553 nA
+     - ff_hot
+     - extracted core
+     - R1
+   * - Pad capacitance, 0.6 to 1.2 V
+     - at most 500 fF
+     - 171.7 fF
+     - ss_cold
+     - extracted core
+     - R1
+   * - Clamp gate rise, 0 to VDD step, 1 ns edge
+     - at most 300 mV
+     - 188.0 mV
+     - ff_hot
+     - extracted core
+     - R1
+   * - Settling to 0.1 %, 0.4 to 1.4 V into 5 pF
+     - at most 1000 ns
+     - 446.7 ns
+     - ss_cold
+     - extracted core
+     - R1
+   * - Phase margin into 5 pF, input 0 V to VDD
+     - at least 55 deg
+     - 74.0 deg at 0.375 V
+     - ff_hot
+     - extracted pairs
+     - R1
+   * - Output error after every supply ramp
+     - at most 10 mV
+     - 0.46 mV
+     - ff_hot
+     - extracted core
+     - R1
+   * - Wake-up, PD release to READY
+     - at most 2000 ns
+     - 1100.9 ns
+     - ss_cold
+     - extracted core
+     - R1
+   * - Output error when READY rises
+     - at most 0.1 %
+     - 0.0134 %
+     - ss_cold
+     - extracted core
+     - R1
+   * - Active supply current, typical
+     - at most 250 uA
+     - 107.7 uA
+     - tt
+     - extracted core
+     - R1
+   * - Whole circuit through a frame, typical
+     - at most 5 mV
+     - 0.33 mV
+     - tt
+     - extracted core
+     - R1
+   * - Whole circuit through a frame, every corner
+     - at most 5 mV
+     - 1.62 mV
+     - ff_hot
+     - extracted core
+     - R1
+   * - Model 0.1 % settling against the transistors
+     - at most 20 %
+     - 17.9 % (falling step)
+     - ff_hot
+     - model against extracted core
+     - R1
+   * - Sequencer testbench, failed checks
+     - 0
+     - 0
+     - none
+     - RTL and kit-cell netlist, Icarus
+     - R1
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - none
+     - RTL and kit-cell netlist, Icarus
+     - R1
+   * - Setup slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 12.94 ns
+     - slow
+     - routed sequencer
+     - R1
+   * - Hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.146 ns
+     - fast
+     - routed sequencer
+     - R1
+   * - Routing violations
+     - 0
+     - 0
+     - none
+     - routed sequencer
+     - R1
+   * - Peak clamp channel current, 100 V through 1.5 kohm (stretch)
+     - at least 40 mA
+     - 0.94 mA, missed
+     - ss_cold
+     - extracted core
+     - R1
+   * - Powered-down supply current, 85 C, CLK low (stretch)
+     - at most 200 nA
+     - 152.0 nA
+     - ff_hot
+     - extracted core
+     - R1
+
+The esd stretch row is missed because, with the supply at 0 V, the drain
+diode of clamp_p carries the zap into VDD (65 mA of diode current against
+about 1 mA in the channels). The later SCR clamp study addresses it. With
+CLK running during power-down the supply current is 3.5 uA at ff_hot
+(``pdcurrent`` bench), because the synchroniser and the clock gate still see
+CLK.
+
+The project holds the design to the rows below as well. The first eleven
+come from R1, and the five in configurations of their own from R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - PMOS clamp gate dip, VDD to 0 step
+     - at most 300 mV
+     - 154.7 mV
+     - ff_hot
+     - extracted core
+   * - Settling to 0.1 %, 1.4 to 0.4 V into 5 pF
+     - at most 1000 ns
+     - 485.8 ns
+     - ss_cold
+     - extracted core
+   * - READY high while OUT is invalid, 100 ns and 10 us ramps
+     - 0 ns
+     - 0 ns
+     - every corner
+     - extracted core
+   * - BIASOK high while OUT is invalid, 1 ms ramp
+     - 0 ns
+     - 0 ns
+     - every corner
+     - extracted core
+   * - Supply at which BIASOK rises, 1 ms ramp
+     - at most 1.65 V
+     - 1.544 V
+     - ss_cold
+     - extracted core
+   * - Highest READY with IBIAS missing
+     - at most 0.2 V
+     - 0.052 V
+     - ss_cold
+     - extracted core
+   * - PD runts that leave READY high while OUT moves
+     - 0
+     - 0
+     - every corner
+     - extracted core
+   * - CLK edges from BIASOK to READY
+     - 47 to 48
+     - 47
+     - every corner
+     - extracted core
+   * - Bandwidth, NMOS pair alone
+     - 4 to 6 MHz
+     - 4.52 MHz
+     - tt
+     - extracted pairs
+   * - Bandwidth, PMOS pair alone
+     - 4 to 6 MHz
+     - 5.14 MHz
+     - tt
+     - extracted pairs
+   * - Bandwidth, both pairs
+     - at most 12 MHz
+     - 10.64 MHz
+     - tt
+     - extracted pairs
+   * - Pad leakage, sf, 1.95 V, 85 C (signoff/leak_sf.toml)
+     - at most 2 nA
+     - 1.22 nA
+     - sf_hot
+     - extracted core
+   * - clamp_n leakage, 85 C (signoff/clamp_n.toml)
+     - at most 0.6 nA
+     - 0.553 nA
+     - ff_hot
+     - extracted cell
+   * - clamp_p leakage, 85 C (signoff/clamp_p.toml)
+     - at most 0.6 nA
+     - 0.012 nA
+     - ff_hot
+     - extracted cell
+   * - pair_n input capacitance (signoff/pair_n.toml)
+     - at most 20 fF
+     - 13.8 fF
+     - ss_cold
+     - extracted cell
+   * - pair_p input capacitance (signoff/pair_p.toml)
+     - at most 20 fF
+     - 84.1 fF, missed
+     - ss_cold
+     - extracted cell
+
+The pair_p row is out of reach with this pair. The gate overlap to the
+drains is not bootstrapped, and a quarter of the finger width still gives
+20.3 fF on the schematic while doubling the pair's offset sigma (design
+notes 1.21 and 1.24). The row stays open with its three attempts, and the
+whole pad capacitance stays at 172 fF against 500 fF.
+
+6. Mismatch and crossings
+=========================
+
+6.1 Mismatch
+------------
+
+The mismatch rows use 30 fixed-seed samples each, from run R1. The offset is untrimmed and is given at five input levels at tt,
+as the mean and the mean plus and minus 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 28 12 24
+
+   * - Row
+     - Figure
+     - Corner
+     - Result
+   * - Offset at 0.1 V
+     - mean, plus and minus 3 sigma
+     - tt
+     - -0.86 mV, -13.51 to 11.79 mV
+   * - Offset at 0.4 V
+     - mean, plus and minus 3 sigma
+     - tt
+     - -0.86 mV, -12.02 to 10.29 mV
+   * - Offset at 0.9 V
+     - mean, plus and minus 3 sigma
+     - tt
+     - -0.48 mV, -7.10 to 6.13 mV
+   * - Offset at 1.4 V
+     - mean, plus and minus 3 sigma
+     - tt
+     - -0.46 mV, -7.98 to 7.07 mV
+   * - Offset at VDD minus 0.1 V
+     - mean, plus and minus 3 sigma
+     - tt
+     - -0.24 mV, -12.94 to 12.46 mV
+   * - Supply at which BIASOK rises
+     - every sample at most 1.65 V
+     - ss_cold
+     - 1.479 to 1.647 V
+   * - Quiescent supply current
+     - sigma over mean at most 0.1
+     - tt
+     - 0.042
+   * - Range where both pairs conduct
+     - every sample at least 250 mV
+     - ss_cold
+     - 636 to 649 mV
+   * - Range where neither pair conducts
+     - every sample 0 mV
+     - ss_cold
+     - 0 mV
+
+The offset near the rails is set by the summing stage's top sources and by
+the pair that conducts alone there (doc/offset.rst, sections 2 and 5). The
+BIASOK threshold has the least margin: the worst sample is 3 mV under its
+bound, and a part at 3 sigma would reach about 1.68 V, still under the
+lowest supply.
+
+6.2 Crossings
+-------------
+
+Each block's shortest bench ran once at ten crossings of process, supply,
+temperature and passives (``make crossings``, recorded in doc/crossings.rst),
+outside CI. Every row was met at every crossing. The worst figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Worst
+     - Crossing
+   * - Pad leakage
+     - 1.22 nA
+     - sf, 1.95 V, 85 C
+   * - Pad capacitance
+     - 171.9 fF
+     - sf, 1.7 V, 0 C
+   * - Clamp gate rise
+     - 220.9 mV
+     - ff, 1.95 V, 85 C, high passives
+   * - Settling, rising
+     - 418 ns
+     - sf, 1.7 V, 0 C
+   * - Settling, falling
+     - 472 ns
+     - ss, 1.95 V, 0 C
+   * - Phase margin
+     - 73.0 deg
+     - ff, 1.7 V, 85 C
+   * - Wake-up
+     - 1100.9 ns
+     - ss, 1.7 V, 85 C
+   * - Output error when READY rises
+     - 0.0075 %
+     - sf, 1.7 V, 0 C
+   * - Active supply current
+     - 129.5 uA
+     - fs, 1.95 V, 85 C
+
+7. Model
+========
+
+model/gpb_core.va is a Verilog-A model of gpb_core with the same pins,
+compiled by OpenVAF (``make model``) and loaded by every simulation through
+the configuration's ``osdi`` entry. It is continuous in time, so the slew
+limit is a smooth function of the error and not an event. Its equations
+are the following, with the error e = V(PAD) - V(OUT).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Equation
+   * - Pad
+     - I(PAD) = C_pad dV(PAD)/dt + (I_leak / V_leak) V(PAD), and the same
+       conductance from VDD to PAD
+   * - Input pairs
+     - w_u = 2 pi (f_un s_n + f_up s_p), where s_n and s_p are logistic
+       steps in the input level centred on each pair's turn-on
+   * - Slew and first pole
+     - dV_int/dt = SR tanh(w_u e / SR), with SR = SR_rise for e > 0 and
+       SR_fall otherwise
+   * - Zero
+     - the slewing rate divided by 2 pi f_z is fed past the integrator while
+       the NMOS pair conducts
+   * - Second pole
+     - tau_2 dV_2/dt = V_int - V_2, with tau_2 weighted between the two
+       pairs' second poles by their shares of w_u
+   * - Output range
+     - V_int is held softly between V_out,min and V_out,max, with no wind-up
+   * - Power-down
+     - PD high pulls OUT to VSS through 3 kohm and BIASOK low
+
+The ``model`` bench is one command (scripts/model_bench.py) that runs at
+every corner. It simulates its own short block runs on the transistors at
+that corner, all on gpb_core with the drawn core extracted: a DC sweep of
+the pad for leakage and output range, the 1 uA ramp of the cpad bench, the
+closed-loop AC response into 5 pF at input levels 50 mV apart (fitted to
+two poles and a zero, and the pairs' bandwidths and turn-on levels fitted
+across the levels), and a step from 0.1 V to VDD minus 0.1 V and back for
+both slew rates. From these it writes the model card, then runs the 0.4 to
+1.4 V step and back on the transistors and on the model, and compares their
+0.1 % settling times. The step that is compared is never used for a
+parameter. The figures below were taken at each corner (``signoff sim
+signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Bandwidth, NMOS pair alone
+     - 4.52 MHz
+     - 4.36 MHz
+     - 4.89 MHz
+   * - Bandwidth, PMOS pair alone
+     - 5.14 MHz
+     - 4.40 MHz
+     - 5.34 MHz
+   * - Bandwidth, widest level
+     - 10.64 MHz
+     - 9.20 MHz
+     - 10.41 MHz
+   * - Second pole, NMOS and PMOS pair
+     - 19.8, 22.3 MHz
+     - 32.9, 23.6 MHz
+     - 9.0, 19.8 MHz
+   * - Zero, NMOS pair
+     - 8.33 MHz
+     - 7.58 MHz
+     - 7.42 MHz
+   * - Slew rate, rising and falling
+     - 6.24, 2.87 V/us
+     - 5.00, 2.46 V/us
+     - 7.00, 3.23 V/us
+   * - Settling, rising step, transistors and model
+     - 280.9, 280.4 ns
+     - 446.7, 383.1 ns
+     - 225.5, 256.1 ns
+   * - Settling, falling step, transistors and model
+     - 399.6, 433.1 ns
+     - 485.8, 512.4 ns
+     - 336.0, 396.1 ns
+   * - settle_error_pct (the worse step, at most 20 %)
+     - 8.4 %
+     - 14.2 %
+     - 17.9 %
+
+The falling slew rate is the lower one at every corner, and it is under the
+architecture's first-cut target of 3 V/us at tt and ss_cold (design notes,
+section 1.25). The settling rows hold nevertheless, at 485.8 ns at worst
+for the falling step. At ff_hot the
+model's falling step is 18 % slow, because its zero acts in both directions
+and gives a small undershoot near 0.4 V. FASTCHG and the bias start-up are
+not modelled, so the model starts to slew as soon as PD falls.
+
+``make frames`` runs the model, with each corner's parameters, over a train
+of frames that takes every step between the levels 0.1 V, 0.2 V and so on up
+to VDD minus 0.1 V, in both directions. doc/model_frames.rst records the
+command, the parameters and every result. The worst step is 1.60 to 0.10 V
+at ss_cold, which settles in 707.6 ns. Every step settled and none failed.
+
+8. Sequencer
+============
+
+8.1 Function
+------------
+
+wake_seq (rtl/wake_seq.sv) is reset asynchronously while PD is high or
+BIASOK is low. The release passes a two-stage synchroniser, after which a
+counter runs on a clock gated by the kit cell ``sky130_fd_sc_hd__dlclkp_1``.
+The counts are parameters, set as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Value
+     - Effect
+   * - N_FAST
+     - 8
+     - FASTCHG falls 8 counted cycles after the release
+   * - N_READY
+     - 45
+     - READY rises 45 counted cycles after the release, 47 or 48 CLK edges
+       after BIASOK
+
+The clock gate stops the counter in reset and after READY, so only the
+synchroniser and the gate see CLK then. N_READY is 45 rather than the 75 of
+the first plan, because OUT is within 0.1 % about 620 ns after the release
+at ss_cold and READY at 1.7 us left a miscount unseen by any row
+(doc/design_review.rst, D5). READY now rises at 1.1 us.
+
+8.2 Verification
+----------------
+
+The testbench (bench/wake_seq_tb.sv) checks FASTCHG and READY against a
+reference model of its own at every event, on the RTL and on the kit-cell
+netlist that the transistor benches simulate. It covers the counts from the
+release, PD raised at every count including pulses shorter than a clock
+period, BIASOK dropping and returning, the clock stopped and restarted in
+reset, mid-count and after READY, and READY never high while PD is high or
+BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
+reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
+BIASOK from power-up and counts the outputs at X or Z after reset. Both run
+in Icarus through scripts/logic_bench.py, which is the ``logic`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Check
+     - RTL
+     - Netlist
+   * - Testbench cases and checks
+     - 409 and 213,789
+     - the same
+   * - Failed checks
+     - 0
+     - 0
+   * - Reset test runs
+     - 72
+     - 72
+   * - Outputs unknown after reset
+     - 0
+     - 0
+
+8.3 Implementation
+------------------
+
+The stock OpenROAD flow places and routes wake_seq on sky130_fd_sc_hd
+(flow/run_flow.sh through ``make flow``, stopped before its ``make lvs``).
+Timing is taken at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 20 ns clock and a 5 % early and late derate
+on cells and wires. PD and BIASOK are asynchronous, so their recovery is
+bounded by one period and their removal is not timed. The ``flow`` bench
+reads the figures from the flow's own reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack
+     - 12.94 ns
+     - 14.84 ns
+   * - Hold slack
+     - 0.604 ns
+     - 0.146 ns
+   * - Routing violations
+     - 0
+     - 0
+
+The block holds 27 cells (405 um2 of cell area, 9 ``dfrtp``, one ``dfstp``
+and the clock gate) in a 60 um square core.
+
+9. Layout
+=========
+
+The clamps and the input pairs are drawn by layout/clamps.py and
+layout/pairs.py into build/layout. Each passes KLayout and Magic DRC, netgen
+LVS and Magic's capacitance extraction in a sign-off configuration of its
+own (signoff/clamp_n.toml and the others). The areas below were reported by
+run R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cell
+     - Area
+     - Matching
+   * - clamp_n
+     - 166.2 um2
+     - separate rectangular fingers
+   * - clamp_p
+     - 173.9 um2
+     - separate rectangular fingers
+   * - pair_n
+     - 88.1 um2
+     - common centroid, ABBA BAAB
+   * - pair_p
+     - 318.2 um2
+     - common centroid, ABBA BAAB in two strips
+
+.. image:: core_layout.png
+   :alt: Drawn core cells, from left clamp_n, clamp_p, pair_n and pair_p
+
+bias, biasok, summing, classab and pd_buf are not drawn. They are
+simulated as their schematics, and their parents (buffer, gpb_core and
+gulpadbuffer) carry estimated wire loads.
+
+10. Typical curves
+==================
+
+The plots below are written by ``make plots``, which runs the settle,
+stability, leak and frame benches with ``signoff sim`` into build/plots and
+draws them with scripts/plot_datasheet.py. They were made on 2026-12-23 from
+the present circuits, with the drawn core extracted and the other blocks as
+schematics. Running ``make frame``, the main job, writes its own plot to
+build/frame_tt.png and leaves these files alone.
+
+The settling plot shows the 0.4 to 1.4 V step and back at each corner, with
+the error against the 0.1 % band below. The falling step is the slower one
+at every corner.
+
+.. image:: settle_corners.png
+   :alt: Settling of the 0.4 to 1.4 V step and back at tt, ss_cold and ff_hot
+
+The phase margin is taken at every input level from 0 V to VDD in 25 mV
+steps. The worst is 74.0 deg at 0.375 V at ff_hot, where the NMOS pair
+comes on. At 0 V the output stage is at its rail and the loop gain stays
+under 0 dB at ff_hot, so no margin exists there (marked with a cross). At tt
+and ss_cold the gain at 0 V only just reaches 0 dB, near 30 kHz, which gives
+the high margins at the left edge. The loop gain beside it is that of
+ff_hot at four levels.
+
+.. image:: stability_levels.png
+   :alt: Phase margin over the input level and loop gain at ff_hot
+
+The pad leakage is swept over the pad voltage with the buffer on and off, at
+0, 27 and 85 C, at tt and on the ff process at 1.95 V. The two buffer
+states give the same current, because the clamps carry it. The worst is
+0.553 nA with the pad at VDD, ff, 85 C.
+
+.. image:: pad_leakage.png
+   :alt: Pad leakage over pad voltage and temperature
+
+The frame is the whole circuit at tt: power-down release, wake-up, then a
+staircase from 0.4 to 1.4 V and back and steps to 0.1 V and VDD minus
+0.1 V, with OUT compared with PAD at the end of every step. While the bias
+lines charge after the release, OUT overshoots to about 0.7 V with the pad
+at 0.4 V, and it has settled before READY rises.
+
+.. image:: frame_tt.png
+   :alt: Whole-circuit frame at tt
+
+11. Open items
+==============
+
+signoff/pending lists what is not met, and CI prints it after every run.
+At the time of writing it holds the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - pair_p input capacitance
+     - 84.1 fF against 20 fF, out of reach after three recorded attempts
+       (section 5)
+   * - Channel current stretch row
+     - 0.94 mA against 40 mA, out of reach for gate-coupled clamps with the
+       supply at 0 V
+   * - SCR clamp study
+     - the SCR clamp with ``pnp_05v5`` for the snapback study is later work

@@ -1,0 +1,9 @@
+// ============================================================================
+//  logic_syntax_error_tb.sv    testbench stub that does not compile
+// ============================================================================
+module logic_syntax_error_tb;
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+endmodule
