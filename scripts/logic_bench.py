@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_netlist import NetlistError, read_cell_ports
+
 ROOT = Path(__file__).resolve().parents[1]
 
 RTL             = ROOT / "rtl" / "wake_seq.sv"
@@ -88,6 +90,13 @@ def subcircuits(path):
     return found
 
 
+def kit_ports(kit_spice):
+    try:
+        return read_cell_ports(kit_spice)
+    except (OSError, UnicodeDecodeError, NetlistError) as error:
+        raise BenchError(f"{kit_spice}: unreadable kit netlist ({error})") from None
+
+
 def netlist_verilog(path, kit_spice):
     """Structural Verilog of the top subcircuit of path, on the kit's cell models."""
     cells = subcircuits(path)
@@ -100,16 +109,17 @@ def netlist_verilog(path, kit_spice):
     if not instances:
         raise BenchError(f"{path}: {TOP} holds no instances")
 
+    pins_of = {cell: ports for cell, (ports, _) in cells.items()}
     kit = None
     wires, lines = set(), []
     for words in instances:
         name, nodes, cell = words[0], words[1:-1], words[-1]
-        if cell not in cells:
-            kit = kit or subcircuits(kit_spice)
+        if cell not in pins_of:
+            kit = kit or kit_ports(kit_spice)
             if cell not in kit:
                 raise BenchError(f"{path}: instance {name} of {cell}, which is not a kit cell")
-            cells[cell] = kit[cell]
-        pins = cells[cell][0]
+            pins_of[cell] = kit[cell]
+        pins = pins_of[cell]
         if len(pins) != len(nodes):
             raise BenchError(f"{path}: instance {name} has {len(nodes)} nodes for the "
                              f"{len(pins)} pins of {cell}")
