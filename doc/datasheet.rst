@@ -523,7 +523,8 @@ lowest supply.
 
 Each block's shortest bench ran once at ten crossings of process, supply,
 temperature and passives (``make crossings``, recorded in doc/crossings.rst),
-outside CI. Every row was met at every crossing. The worst figures are
+outside CI, with the drawn core extracted and the other blocks as
+schematics. Every row was met at every crossing. The worst figures are
 listed below.
 
 .. list-table::
@@ -712,7 +713,8 @@ reset, mid-count and after READY, and READY never high while PD is high or
 BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
 reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
 BIASOK from power-up and counts the outputs at X or Z after reset. Both run
-in Icarus through scripts/logic_bench.py, which is the ``logic`` bench.
+in Icarus through scripts/logic_bench.py, which is the ``logic`` bench. The
+figures below come from run R1 (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +745,8 @@ Timing is taken at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners with a 20 ns clock and a 5 % early and late derate
 on cells and wires. PD and BIASOK are asynchronous, so their recovery is
 bounded by one period and their removal is not timed. The ``flow`` bench
-reads the figures from the flow's own reports.
+reads the figures below from the reports of ``make flow``, in run R1
+(section 5), for the routed netlist.
 
 .. list-table::
    :header-rows: 1
