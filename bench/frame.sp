@@ -7,6 +7,7 @@ whole-circuit frame: wake, then track a staircase
 * 10 ns before the next edge.
 
 .include ../spice/gulpadbuffer.spice
+.include ibias_source.spice
 
 .param trel=0.2u tstair=2.4u dwell=0.8u rail=1u
 .param t1={tstair} t2={t1+dwell} t3={t2+dwell} t4={t3+dwell} t5={t4+dwell}
@@ -15,8 +16,7 @@ whole-circuit frame: wake, then track a staircase
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
-RBIAS  ibias 0 10meg
+XIBIAS ibias vdd ibias_source
 
 * power-down release and 50 MHz clock, through 50 ohm
 VPD    pd_in 0 pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)

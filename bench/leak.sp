@@ -6,6 +6,7 @@ gulpadbuffer pad leakage, buffer on and off
 * ammeter, so one DC run covers both states.
 
 .include ../spice/gpb_core.spice
+.include ibias_source.spice
 
 * supply
 VDD      vdd    0      {vdd}
@@ -17,8 +18,7 @@ VPADON   sweep  padon  0
 VPADOFF  sweep  padoff 0
 
 * buffer on
-IBON     0      ibon   10u
-RBON     ibon   0      10meg
+XIBON    ibon   vdd    ibias_source
 VPDON    pdson  0      0
 RPDON    pdson  pdon   50
 VFCON    fcson  0      0
@@ -27,8 +27,7 @@ CLON     outon  0      5p
 xon  padon  outon  ibon  pdon  fcon  biasokon  vdd 0 gpb_core
 
 * buffer off, fast charge held as in reset
-IBOFF    0      iboff  10u
-RBOFF    iboff  0      10meg
+XIBOFF   iboff  vdd    ibias_source
 VPDOFF   pdsoff 0      {vdd}
 RPDOFF   pdsoff pdoff  50
 VFCOFF   fcsoff 0      {vdd}

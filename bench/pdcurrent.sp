@@ -6,6 +6,7 @@ powered-down supply current
 * would silently leave latches in an unknown state.
 
 .include ../spice/gulpadbuffer.spice
+.include ibias_source.spice
 
 .param tend=2u edge=1n
 
@@ -13,10 +14,11 @@ powered-down supply current
 VDDQ   vddq 0 {vdd}
 VDDC   vddc 0 {vdd}
 
-IBIASQ 0 ibiasq 10u
-RBIASQ ibiasq 0 10meg
-IBIASC 0 ibiasc 10u
-RBIASC ibiasc 0 10meg
+* IBIAS from each VDD through an ammeter, so each supply figure counts it
+XIBIASQ ibias_srcq vddq ibias_source
+VIBQ    ibias_srcq ibiasq 0
+XIBIASC ibias_srcc vddc ibias_source
+VIBC    ibias_srcc ibiasc 0
 
 * PD high through 50 ohm, clock held low or running at 50 MHz
 VPD    pd_in 0 {vdd}
@@ -40,11 +42,13 @@ CLOADC outc 0 5p
 
 .control
 set num_threads=1
-save i(VDDQ) i(VDDC)
+save i(VDDQ) i(VDDC) i(VIBQ)
 tran 1n $&tend
 meas tran idd_quiet avg i(VDDQ) from=1u to=$&tend
 meas tran idd_clock avg i(VDDC) from=1u to=$&tend
 let idd_pd_na = -idd_quiet * 1e9
 let idd_pd_clk_na = -idd_clock * 1e9
-print idd_pd_na idd_pd_clk_na
+meas tran ibias_quiet avg i(VIBQ) from=1u to=$&tend
+let ibias_pd_na = ibias_quiet * 1e9
+print idd_pd_na idd_pd_clk_na ibias_pd_na
 .endc

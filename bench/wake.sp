@@ -4,13 +4,14 @@ wake-up from power-down
 * ============================================================================
 
 .include ../spice/gulpadbuffer.spice
+.include ibias_source.spice
 
 .param trel=0.2u tend=3.2u edge=1n
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
-RBIAS  ibias 0 10meg
+XIBIAS ibias_src vdd ibias_source
+VIB    ibias_src ibias 0
 
 * power-down release and 50 MHz clock, through 50 ohm
 VPD    pd_in 0 pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)
@@ -29,7 +30,7 @@ CREADY ready 0 20f
 
 .control
 set num_threads=1
-save v(out) v(ready) v(xdut.biasok) v(xdut.fastchg) i(VDD)
+save v(out) v(ready) v(xdut.biasok) v(xdut.fastchg) i(VDD) i(VIB)
 tran 1n $&tend
 
 * READY, timed from the middle of the release edge
@@ -60,5 +61,12 @@ meas tran idd_track avg i(VDD) from=$&track_from to=$&tend
 let idd_active_ua = -idd_count * 1e6
 let idd_tracking_ua = -idd_track * 1e6
 
+* IBIAS, the share of the supply figures that the chip's reference delivers
+meas tran ibias_off avg i(VIB) from=0.1u to=$&trel
+meas tran ibias_on avg i(VIB) from=$&track_from to=$&tend
+let ibias_pd_na = ibias_off * 1e9
+let ibias_active_ua = ibias_on * 1e6
+
 print wake_ns wake_cycles release_cycles biasok_ns fastchg_ns ready_error_pct idd_active_ua idd_tracking_ua
+print ibias_pd_na ibias_active_ua
 .endc

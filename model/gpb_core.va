@@ -15,9 +15,26 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
     //  Parameters
     // ------------------------------------------------------------------------
     // pad
-    parameter real ileak   = 0.5e-9  from [0:inf);   // A, leakage of one clamp with VDD across it
-    parameter real vleak   = 1.8     from (0:inf);   // V, supply at which ileak was taken
     parameter real cpad    = 170e-15 from [0:inf);   // F, pad capacitance
+    parameter real tleak   = 358.15  from (0:inf);   // K, temperature of the leakage values below
+
+    // Each clamp leaks isat * tanh(v / vsat) + g * v with v across it. Both
+    // terms follow exp(t1 u + t2 u^2) in u = 1 / tleak - 1 / T, because the
+    // channel and junction parts have different activation energies.
+    parameter real isn     = 0.1e-9  from [0:inf);   // A, clamp_n saturated leakage
+    parameter real vsn     = 0.06    from (0:inf);   // V, clamp_n saturation voltage, scales with T
+    parameter real gn      = 0.05e-9 from [0:inf);   // S, clamp_n conductance
+    parameter real isn1    = 6000;                   // K, clamp_n isat, first order
+    parameter real isn2    = 0;                      // K^2, clamp_n isat, second order
+    parameter real gn1     = 6000;                   // K, clamp_n g, first order
+    parameter real gn2     = 0;                      // K^2, clamp_n g, second order
+    parameter real isp     = 1e-12   from [0:inf);   // A, clamp_p saturated leakage
+    parameter real vsp     = 0.05    from (0:inf);   // V, clamp_p saturation voltage, scales with T
+    parameter real gp      = 5e-12   from [0:inf);   // S, clamp_p conductance
+    parameter real isp1    = 10000;                  // K, clamp_p isat, first order
+    parameter real isp2    = 0;                      // K^2, clamp_p isat, second order
+    parameter real gp1     = 0;                      // K, clamp_p g, first order
+    parameter real gp2     = 0;                      // K^2, clamp_p g, second order
 
     // input pairs
     parameter real fun     = 5e6     from (0:inf);   // Hz, unity-gain frequency, NMOS pair alone
@@ -52,6 +69,7 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
 
     real vpad, vout, vdd, err, level_n, level_p, wu, share_n, tau2, rate, limit, target;
     real enable, bias_ok, on, iout, source, sink, scale;
+    real kelvin, u, clamp_n, clamp_p;
 
     // smooth max(u, 0) of width w
     analog function real softplus;
@@ -84,8 +102,15 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
         // ---------------------------------------------------------------------
         //  Pad
         // ---------------------------------------------------------------------
-        I(PAD, VSS) <+ ileak / vleak * vpad + cpad * ddt(vpad);
-        I(VDD, PAD) <+ ileak / vleak * (vdd - vpad);
+        // clamp_n sinks into VSS and clamp_p sources from VDD
+        kelvin  = $temperature;
+        u       = 1 / tleak - 1 / kelvin;
+        clamp_n = isn * exp(isn1 * u + isn2 * u * u) * tanh(vpad * tleak / (vsn * kelvin))
+                  + gn * exp(gn1 * u + gn2 * u * u) * vpad;
+        clamp_p = isp * exp(isp1 * u + isp2 * u * u) * tanh((vdd - vpad) * tleak / (vsp * kelvin))
+                  + gp * exp(gp1 * u + gp2 * u * u) * (vdd - vpad);
+        I(PAD, VSS) <+ clamp_n + cpad * ddt(vpad);
+        I(VDD, PAD) <+ clamp_p;
 
         // ---------------------------------------------------------------------
         //  Bias and power-down

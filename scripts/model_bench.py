@@ -20,6 +20,12 @@ MODEL_CARD  = "gpb_model.spice"
 MODEL_NAME  = "gpb_model"
 LEAF_CELLS  = ["clamp_n", "clamp_p", "pair_n", "pair_p", "bias", "biasok", "summing",
                "classab"]
+FIT_CELSIUS = [0, 27, 55, 85]   # C, clamp leakage fit over the specified range
+PAD_CELSIUS = 85                # C, model against transistors, pad current row
+SPARE_CELSIUS = 70              # C, the same comparison at a temperature outside the fit
+PAD_EDGE    = 0.1               # V, from each rail to the outer pad levels
+PAD_MIDDLE  = 0.9               # V
+SWEEP_STEP  = 0.01              # V
 
 
 # ----------------------------------------------------------------------------
@@ -79,9 +85,9 @@ RFCON    fcson  fcon   50
 CLON     outon  0      5p
 xon  padon  outon  ibon  pdon  fcon  biasokon  vdd 0 gpb_core
 
-* buffer off, fast charge held as in reset
-IBOFF    0      iboff  10u
-RBOFF    iboff  0      10meg
+* buffer off, fast charge held as in reset, IBIAS from a kit current source
+* because the macro takes none in power-down
+XIBOFF   iboff  vdd    ibias_source
 VPDOFF   pdsoff 0      {vdd}
 RPDOFF   pdsoff pdoff  50
 VFCOFF   fcsoff 0      {vdd}
@@ -92,8 +98,75 @@ xoff padoff outoff iboff pdoff fcoff biasokoff vdd 0 gpb_core
 """
     body += model_decks.control(["dc VSCAN 0 1 0.01"], "leak.dat",
                                 ["v(sweep)", "i(vpadon)", "i(vpadoff)", "v(outon)"])
+    body = f".include {model_decks.ROOT / 'bench' / 'ibias_source.spice'}\n" + body
     model_decks.run("leak", transistor_deck("pad leakage and output range", env, body), folder)
     return model_params.leakage_file(folder / "leak.dat")
+
+
+def pad_levels(vdd):
+    return [PAD_EDGE, PAD_MIDDLE, round(vdd - PAD_EDGE, 6)]
+
+
+def sweep_control(celsius, columns, prefix):
+    """DC pad sweeps, one a temperature, each written to PREFIX_T.dat."""
+    lines = []
+    for temperature in celsius:
+        lines += [f"option temp={temperature}", "dc VSWEEP 0 {top} {step}",
+                  f"wrdata {prefix}_{temperature}.dat {' '.join(columns)}"]
+    return lines
+
+
+def run_clamp_leakage(env, folder):
+    """Clamp parameters fitted over temperature, and gpb_core's pad current at the levels."""
+    body = f"""\
+VSWEEP   sweep  0      0
+VCLAMPN  sweep  padn   0
+VCLAMPP  sweep  padp   0
+VCORE    sweep  pad    0
+xn padn 0 clamp_n
+xp padp vdd clamp_p
+{model_decks.supplies()}CLOAD    out    0      {model_decks.LOAD}
+XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+
+"""
+    celsius = sorted(set(FIT_CELSIUS + [SPARE_CELSIUS]))
+    lines = sweep_control(celsius, ["v(sweep)", "i(vclampn)", "i(vclampp)", "i(vcore)"], "clamps")
+    lines = [line.format(top=env["vdd"], step=SWEEP_STEP) for line in lines]
+    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    body += "\n".join(lines) + "\n.endc\n.end\n"
+    model_decks.run("clamps", transistor_deck("clamp leakage over temperature", env, body), folder)
+
+    clamps = model_params.clamp_leakage_files(
+        [folder / f"clamps_{temperature}.dat" for temperature in FIT_CELSIUS], FIT_CELSIUS,
+        env["vdd"])
+    levels = pad_levels(env["vdd"])
+    transistor = {temperature: model_params.pad_current_file(
+                      folder / f"clamps_{temperature}.dat", levels, "i(vcore)")
+                  for temperature in (PAD_CELSIUS, SPARE_CELSIUS)}
+    return clamps, transistor
+
+
+def run_model_leakage(env, folder):
+    """The model's pad current at the levels, at PAD_CELSIUS and SPARE_CELSIUS."""
+    body = f"""\
+VSWEEP   sweep  0      0
+VCORE    sweep  pad    0
+{model_decks.supplies()}CLOAD    out    0      {model_decks.LOAD}
+NDUT pad out ibias pd fc biasok vdd 0 {MODEL_NAME}
+
+"""
+    celsius = [PAD_CELSIUS, SPARE_CELSIUS]
+    lines = sweep_control(celsius, ["v(sweep)", "i(vcore)"], "model_pad")
+    lines = [line.format(top=env["vdd"], step=SWEEP_STEP) for line in lines]
+    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    body += "\n".join(lines) + "\n.endc\n.end\n"
+    deck = (f"pad current, model\n.include {env['SIGNOFF_HEADER']}\n"
+            f".include {MODEL_CARD}\n\n{body}")
+    model_decks.run("model_pad", deck, folder)
+    levels = pad_levels(env["vdd"])
+    return {temperature: model_params.pad_current_file(
+                folder / f"model_pad_{temperature}.dat", levels, "i(vcore)")
+            for temperature in celsius}
 
 
 def run_cpad(env, folder):
@@ -217,6 +290,8 @@ def main():
     figure("out_min_mV", out_low * 1e3)
     figure("out_max_mV", out_high * 1e3)
 
+    clamps, pad_transistor = run_clamp_leakage(env, folder)
+
     capacitance = run_cpad(env, folder)
     figure("cpad_fF", capacitance * 1e15)
 
@@ -241,12 +316,28 @@ def main():
     figure("slew_fall_V_per_us", slew_fall / 1e6)
 
     # model parameters
-    values = model_params.model_parameters(leakage, env["vdd"], capacitance, pairs, zero,
+    values = model_params.model_parameters(clamps, capacitance, pairs, zero,
                                            (pole2_n, pole2_p), slew_rise, slew_fall,
                                            out_low, out_high)
     (folder / MODEL_CARD).write_text(
         f"* generated by scripts/model_bench.py at {env['SIGNOFF_CORNER']}\n"
         + model_params.model_card(MODEL_NAME, values))
+
+    # pad current against the transistors, buffer on
+    pad_model = run_model_leakage(env, folder)
+    levels = pad_levels(env["vdd"])
+    for temperature, name in [(PAD_CELSIUS, "pad_current_error_pct"),
+                              (SPARE_CELSIUS, f"pad_current_error_{SPARE_CELSIUS}C_pct")]:
+        for level, transistor, model in zip(levels, pad_transistor[temperature],
+                                            pad_model[temperature]):
+            label = f"{temperature}C_{level * 1e3:.0f}mV"
+            figure(f"pad_transistor_{label}_pA", transistor * 1e12)
+            figure(f"pad_model_{label}_pA", model * 1e12)
+        error, level = model_params.pad_current_error(levels, pad_transistor[temperature],
+                                                      pad_model[temperature])
+        figure(name, error)
+        print(f"# worst pad current error at {temperature} C with the pad at {level:.2f} V",
+              file=sys.stderr)
 
     # agreement on the 0.4 to 1.4 V step
     transistor = run_settle(env, folder)

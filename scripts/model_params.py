@@ -18,6 +18,9 @@ SLEW_HIGH      = 0.7
 STEP_FRACTION  = 0.5      # of the pad swing, least output move on a slew step
 FIT_STEPS      = 60       # damped Gauss-Newton steps of the pair fit
 ALONE_SHARE    = 0.1      # share of the other pair under which one pair counts as alone
+LEAK_KELVIN    = 358.15   # K, 85 C, where the clamp leakage values are given
+SATURATION     = np.geomspace(2e-3, 1.0, 120)   # V, trial saturation voltages of a clamp
+CURRENT_FLOOR  = 1e-3     # of the largest current, least weight of a sweep point
 
 
 # ----------------------------------------------------------------------------
@@ -44,6 +47,94 @@ def output_range(pad, out):
         raise WaveformError(f"output spans {low:.3f} to {high:.3f} V over a pad sweep of "
                             f"{span:.3f} V, so the buffer is not following the pad")
     return low, high
+
+
+def clamp_shape(voltage, current):
+    """Saturated current in A, saturation voltage in V and conductance in S of one clamp.
+
+    The clamp's current is isat * tanh(v / vsat) + g * v with v across it. For
+    each trial vsat the other two follow by least squares on the relative
+    error, and the vsat with the smallest error is kept.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.size < MINIMUM_POINTS:
+        raise WaveformError(f"{voltage.size} sweep points, at least {MINIMUM_POINTS} needed")
+    largest = np.abs(current).max()
+    if not largest > 0:
+        raise WaveformError("the clamp draws no current over the sweep")
+    weight = 1 / np.maximum(np.abs(current), CURRENT_FLOOR * largest)
+
+    best = None
+    for saturation in SATURATION:
+        basis = np.vstack([np.tanh(voltage / saturation), voltage]).T
+        values = np.linalg.lstsq(basis * weight[:, None], current * weight, rcond=None)[0]
+        error = np.sum(((basis @ values - current) * weight) ** 2)
+        if best is None or error < best[0]:
+            best = (error, float(values[0]), float(saturation), float(values[1]))
+    _, isat, saturation, conductance = best
+    if not (isat > 0 and conductance > 0):
+        raise WaveformError(f"clamp fit gives isat = {isat:.3g} A and g = {conductance:.3g} S, "
+                            "both must be positive for a leaking clamp")
+    return isat, saturation, conductance
+
+
+def temperature_law(kelvin, values):
+    """Value at LEAK_KELVIN and the first and second order terms of its log in 1/T."""
+    kelvin = np.asarray(kelvin, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if kelvin.size < 3:
+        raise WaveformError(f"{kelvin.size} temperatures, at least 3 needed")
+    if np.any(values <= 0):
+        raise WaveformError("a leakage value is not positive, so it has no temperature law")
+    second, first, offset = np.polyfit(1 / LEAK_KELVIN - 1 / kelvin, np.log(values), 2)
+    return float(np.exp(offset)), float(first), float(second)
+
+
+def clamp_leakage(kelvin, voltages, currents, side):
+    """Model parameters of one clamp (side "n" or "p") from one sweep a temperature.
+
+    voltages holds the voltage across the clamp and currents the current
+    through it, one array of each for every entry of kelvin.
+    """
+    if not len(kelvin) == len(voltages) == len(currents):
+        raise WaveformError(f"{len(kelvin)} temperatures for {len(voltages)} sweeps "
+                            f"and {len(currents)} currents")
+    shapes = [clamp_shape(voltage, current) for voltage, current in zip(voltages, currents)]
+    isat, first, second = temperature_law(kelvin, [shape[0] for shape in shapes])
+    conductance, conductance_first, conductance_second = temperature_law(
+        kelvin, [shape[2] for shape in shapes])
+    saturation = float(np.median([shape[1] * LEAK_KELVIN / temperature
+                                  for shape, temperature in zip(shapes, kelvin)]))
+    if side not in ("n", "p"):
+        raise ValueError(f"clamp side {side!r} is neither n nor p")
+    return {f"is{side}": isat, f"vs{side}": saturation, f"g{side}": conductance,
+            f"is{side}1": first, f"is{side}2": second,
+            f"g{side}1": conductance_first, f"g{side}2": conductance_second}
+
+
+def clamp_current(values, side, voltage, kelvin):
+    """Current in A of one clamp with voltage across it, as model/gpb_core.va gives it."""
+    u = 1 / LEAK_KELVIN - 1 / kelvin
+    isat = values[f"is{side}"] * math.exp(values[f"is{side}1"] * u + values[f"is{side}2"] * u * u)
+    conductance = values[f"g{side}"] * math.exp(values[f"g{side}1"] * u
+                                                + values[f"g{side}2"] * u * u)
+    saturation = values[f"vs{side}"] * kelvin / LEAK_KELVIN
+    return isat * np.tanh(np.asarray(voltage) / saturation) + conductance * np.asarray(voltage)
+
+
+def pad_current_error(levels, transistor, model):
+    """Worst relative error in % of the model's pad current, and the level where it occurs."""
+    levels, transistor, model = (np.asarray(values, dtype=float)
+                                 for values in (levels, transistor, model))
+    if not levels.size == transistor.size == model.size or levels.size == 0:
+        raise WaveformError(f"{levels.size} levels, {transistor.size} transistor and "
+                            f"{model.size} model currents")
+    if np.any(transistor == 0):
+        raise WaveformError("a transistor pad current is zero, so no relative error exists")
+    errors = 100 * np.abs(model - transistor) / np.abs(transistor)
+    worst = int(errors.argmax())
+    return float(errors[worst]), float(levels[worst])
 
 
 # ----------------------------------------------------------------------------
@@ -261,10 +352,10 @@ def slew_rates(time, pad, out):
 # ----------------------------------------------------------------------------
 #  Parameter set
 # ----------------------------------------------------------------------------
-def model_parameters(leakage, supply, cpad, pairs, zero, poles, slew_rise, slew_fall,
-                     out_low, out_high):
+def model_parameters(clamps, cpad, pairs, zero, poles, slew_rise, slew_fall, out_low,
+                     out_high):
     """Parameters of model/gpb_core.va, by name, in SI units."""
-    values = {"ileak": leakage, "vleak": supply, "cpad": cpad, **pairs,
+    values = {**clamps, "tleak": LEAK_KELVIN, "cpad": cpad, **pairs,
               "fz": 0.0 if math.isinf(zero) else zero, "fp2n": poles[0], "fp2p": poles[1],
               "srrise": slew_rise, "srfall": slew_fall,
               "vomin": out_low, "vomax": out_high}
@@ -289,6 +380,37 @@ def leakage_file(path):
         path, ["v(sweep)", "i(vpadon)", "i(vpadoff)", "v(outon)"])
     leakage, state = worst_leakage(pad, current_on, current_off)
     return (leakage, state) + output_range(pad, out)
+
+
+def clamp_leakage_files(paths, celsius, supply):
+    """Parameters of both clamps from one sweep file a temperature.
+
+    Each file holds the pad sweep v(sweep) with the current into clamp_n
+    alone, i(vclampn), and into clamp_p alone, i(vclampp).
+    """
+    if len(paths) != len(celsius):
+        raise WaveformError(f"{len(paths)} leakage files for {len(celsius)} temperatures")
+    kelvin = [temperature + 273.15 for temperature in celsius]
+    pads, sinks, sources = [], [], []
+    for path in paths:
+        pad, sink, source = waveform.read_columns(path, ["v(sweep)", "i(vclampn)", "i(vclampp)"])
+        pads.append(pad)
+        sinks.append(sink)
+        sources.append(-source)
+    clamp_n = clamp_leakage(kelvin, pads, sinks, "n")
+    clamp_p = clamp_leakage(kelvin, [supply - pad for pad in pads], sources, "p")
+    return {**clamp_n, **clamp_p}
+
+
+def pad_current_file(path, levels, column):
+    """Current in A of one column of a pad sweep file at each of levels, in V."""
+    pad, current = waveform.read_columns(path, ["v(sweep)", column])
+    if pad.size < MINIMUM_POINTS:
+        raise WaveformError(f"{path}: {pad.size} sweep points, at least {MINIMUM_POINTS} needed")
+    for level in levels:
+        if not pad.min() - 1e-9 <= level <= pad.max() + 1e-9:
+            raise WaveformError(f"{path}: level {level:.3f} V lies outside the sweep")
+    return np.interp(levels, pad, current)
 
 
 def closed_loop_files(paths, levels):

@@ -17,16 +17,22 @@ XMI2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 XMI3 FCB FASTCHG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ FASTCHG inverter, low leakage
 XMI4 FCB FASTCHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ low leakage
 
-* IBIAS reference diode, four units
-XMR1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit 5/1 at 2.5 uA, four take 10 uA
-XMR2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
-XMR3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
-XMR4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+* IBIAS input switch
+* The pin is cut from the reference diode in power-down, so the macro takes
+* no current from the chip's reference then and that reference may be
+* switched off. The pin rises to the source's compliance meanwhile.
+XMIS IBIAS PDB IBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt, pA off with VDD across it; about 50 mV on at ss_cold
+
+* reference diode, four units
+XMR1 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit 5/1 at 2.5 uA, four take 10 uA
+XMR2 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+XMR3 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+XMR4 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
 
 * NMOS line filter, 108 kohm and 1.9 pF
-XRFN IBIAS VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=107                                      $ 200 ns time constant with XCFN
+XRFN IBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=107                                      $ 200 ns time constant with XCFN
 XCFN VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                              $ 31 um square, about 2 pF
-XMFN IBIAS FASTCHG VBNF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum L, bypasses XRFN in fast charge
+XMFN IBN FASTCHG VBNF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum L, bypasses XRFN in fast charge
 
 * NMOS tail, four units
 XMTN1 TAILN VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit, four make the 10 uA tail
@@ -72,7 +78,7 @@ XMAP ABP VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 * power-down switches
 * Every switch on a filtered or resistor-fed line is regular Vt at L = 0.5 um.
 * An off LVT switch leaks over 100 nA at ff_hot into the 108 kohm filters.
-XMPD1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ sinks the 10 uA IBIAS in power-down
+XMPD1 IBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ holds the diode off behind XMIS, long L
 XMPD2 VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ behind XRFN, long L
 XMPD3 VBPD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ regular Vt, no DC load
 XMPD4 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ behind XRFP, regular Vt
@@ -80,6 +86,6 @@ XMPD5 VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMPD6 VBNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ fed through 86 kohm, long L
 
 * bias-valid detector
-XOK IBIAS PD BIASOK VDD VSS biasok  $ senses one unit copy of IBIAS
+XOK IBN PD BIASOK VDD VSS biasok  $ senses one unit copy of IBIAS
 
 .ends bias

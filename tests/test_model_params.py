@@ -185,6 +185,123 @@ def test_output_range():
 
 
 # ----------------------------------------------------------------------------
+#  Clamp leakage over temperature
+# ----------------------------------------------------------------------------
+CLAMP_N = {"isn": 1.3e-10, "vsn": 0.05, "gn": 8e-11, "isn1": 6500.0, "isn2": -2e4,
+           "gn1": 6500.0, "gn2": 3.7e6}
+CLAMP_P = {"isp": 6.6e-13, "vsp": 0.035, "gp": 4.4e-12, "isp1": 10300.0, "isp2": 3.4e5,
+           "gp1": 390.0, "gp2": 3.1e5}
+CELSIUS = [0, 27, 55, 85]
+SUPPLY  = 1.8
+SWEEP   = np.linspace(0, SUPPLY, 181)
+
+
+def clamp_files(tmp_path, write_wrdata, source_sign=-1):
+    paths = []
+    for temperature in CELSIUS:
+        kelvin = temperature + 273.15
+        sink = model_params.clamp_current(CLAMP_N, "n", SWEEP, kelvin)
+        source = model_params.clamp_current(CLAMP_P, "p", SUPPLY - SWEEP, kelvin)
+        paths.append(write_wrdata(tmp_path / f"clamps_{temperature}.dat",
+                                  {"v(sweep)": SWEEP, "i(vclampn)": sink,
+                                   "i(vclampp)": source_sign * source}))
+    return paths
+
+
+def test_clamp_shape_known_answer():
+    current = 2e-10 * np.tanh(SWEEP / 0.05) + 1e-10 * SWEEP
+    isat, saturation, conductance = model_params.clamp_shape(SWEEP, current)
+    assert isat == pytest.approx(2e-10, rel=0.03)
+    assert saturation == pytest.approx(0.05, rel=0.05)
+    assert conductance == pytest.approx(1e-10, rel=0.03)
+
+
+def test_clamp_shape_of_a_source_fails():
+    current = 2e-10 * np.tanh(SWEEP / 0.05) + 1e-10 * SWEEP
+    with pytest.raises(WaveformError, match="must be positive"):
+        model_params.clamp_shape(SWEEP, -current)
+
+
+def test_temperature_law_known_answer():
+    kelvin = np.array(CELSIUS) + 273.15
+    u = 1 / model_params.LEAK_KELVIN - 1 / kelvin
+    values = 3e-10 * np.exp(6000 * u + 2e5 * u * u)
+    assert model_params.temperature_law(kelvin, values) == pytest.approx((3e-10, 6000, 2e5),
+                                                                         rel=1e-3)
+
+
+def test_clamp_leakage_files_give_both_clamps(tmp_path, write_wrdata):
+    values = model_params.clamp_leakage_files(clamp_files(tmp_path, write_wrdata), CELSIUS,
+                                              SUPPLY)
+
+    # each clamp's current at 85 C and at 70 C, outside the fit
+    for kelvin in (358.15, 343.15):
+        for side, truth, across in (("n", CLAMP_N, SWEEP), ("p", CLAMP_P, SUPPLY - SWEEP)):
+            expected = model_params.clamp_current(truth, side, across, kelvin)
+            found = model_params.clamp_current(values, side, across, kelvin)
+            assert found[1:] == pytest.approx(expected[1:], rel=0.03)
+    assert values["isn"] == pytest.approx(CLAMP_N["isn"], rel=0.03)
+    assert values["isp"] == pytest.approx(CLAMP_P["isp"], rel=0.03)
+
+
+def test_clamp_leakage_with_source_sign_swapped_fails(tmp_path, write_wrdata):
+    with pytest.raises(WaveformError, match="must be positive"):
+        model_params.clamp_leakage_files(clamp_files(tmp_path, write_wrdata, source_sign=1),
+                                         CELSIUS, SUPPLY)
+
+
+def test_clamp_leakage_needs_three_temperatures(tmp_path, write_wrdata):
+    paths = clamp_files(tmp_path, write_wrdata)
+    with pytest.raises(WaveformError, match="at least 3"):
+        model_params.clamp_leakage_files(paths[:2], CELSIUS[:2], SUPPLY)
+
+
+def test_clamp_file_without_clamp_p_fails(tmp_path, write_wrdata):
+    paths = clamp_files(tmp_path, write_wrdata)
+    columns = waveform.read_columns(paths[0], ["v(sweep)", "i(vclampn)"])
+    write_wrdata(paths[0], {"v(sweep)": columns[0], "i(vclampn)": columns[1]})
+    with pytest.raises(WaveformError, match=r"no column i\(vclampp\)"):
+        model_params.clamp_leakage_files(paths, CELSIUS, SUPPLY)
+
+
+def test_garbled_clamp_file_fails(tmp_path, write_wrdata):
+    paths = clamp_files(tmp_path, write_wrdata)
+    lines = paths[2].read_text().splitlines()
+    lines[5] = lines[5].replace("e-", ".e-0", 1)
+    paths[2].write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="clamps_55.dat:6: unreadable number"):
+        model_params.clamp_leakage_files(paths, CELSIUS, SUPPLY)
+
+
+@pytest.mark.parametrize("model, error, level", [
+    ([130e-12, 200e-12, 250e-12], 30.0, 0.1),
+    ([100e-12, 200e-12, 325e-12], 30.0, 1.7),
+])
+def test_pad_current_error_picks_worst_level(model, error, level):
+    transistor = [100e-12, 190e-12, 250e-12]
+    assert model_params.pad_current_error([0.1, 0.9, 1.7], transistor, model) == (
+        pytest.approx(error), pytest.approx(level))
+
+
+def test_pad_current_error_counts_a_wrong_sign():
+    found, _ = model_params.pad_current_error([0.1], [100e-12], [-100e-12])
+    assert found == pytest.approx(200.0)
+
+
+def test_pad_current_error_needs_a_current():
+    with pytest.raises(WaveformError, match="zero"):
+        model_params.pad_current_error([0.1, 0.9], [0.0, 1e-10], [1e-10, 1e-10])
+
+
+def test_pad_current_file(tmp_path, write_wrdata):
+    path = write_wrdata(tmp_path / "pad.dat", {"v(sweep)": SWEEP, "i(vcore)": 1e-10 * SWEEP})
+    found = model_params.pad_current_file(path, [0.1, 0.9, 1.7], "i(vcore)")
+    assert found == pytest.approx([1e-11, 9e-11, 1.7e-10])
+    with pytest.raises(WaveformError, match="outside the sweep"):
+        model_params.pad_current_file(path, [1.9], "i(vcore)")
+
+
+# ----------------------------------------------------------------------------
 #  Agreement
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("model, error, worst", [
