@@ -5,10 +5,13 @@ BIASOK supply threshold on a slow ramp
 
 .include ../spice/buffer.spice
 
-.param tramp=400u
-
-* supply ramp to the corner's supply after 1 us, and bias
-VDD    vdd 0 pwl(0 0 1u 0 {1u+tramp} {vdd} {3u+tramp} {vdd})
+* supply ramp, fast to 1.1 V and slow from there to the corner's supply
+* The slow part runs at 2 to 2.8 mV/us, where the comparator's delay raises the
+* threshold by under 2 mV. The lowest threshold at the corners is near 1.3 V,
+* well above the end of the fast part.
+.param vstart=1.1 tfast=20u tslow=300u
+.param tsweep={1u+tfast} tend={3u+tfast+tslow}
+VDD    vdd 0 pwl(0 0 1u 0 {tsweep} {vstart} {tsweep+tslow} {vdd} {tend} {vdd})
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 10meg
 VPD    pd_in 0 0
@@ -24,18 +27,18 @@ XDUT inp out ibias pd fc biasok vdd 0 buffer
 CLOAD out 0 5p
 CBIASOK biasok 0 20f
 
-.csparam tend={3u+tramp} tlast={2.9u+tramp}
+.csparam tsweep={tsweep} tend={tend} tlast={tend-0.1u}
 
 .control
 set num_threads=1
 save v(vdd) v(biasok)
-tran 100n $&tend
+tran 200n $&tend
 
-* Below about 0.5 V no gate is on and BIASOK only follows leakage, so the
-* search starts there.
-meas tran awake_at when v(vdd)=0.5 rise=1
+* BIASOK must be low when the slow part starts. If it is already high there,
+* no rise is found and the figure is missing.
 let biasok_above = v(biasok) - 0.5 * v(vdd)
-meas tran biasok_at when biasok_above=0 rise=1 td=$&awake_at
+meas tran biasok_start find biasok_above at=$&tsweep
+meas tran biasok_at when biasok_above=0 rise=1 td=$&tsweep
 meas tran biasok_supply find v(vdd) at=$&biasok_at
 meas tran biasok_end find v(biasok) at=$&tlast
 

@@ -15,28 +15,28 @@ XM2  PD_N PD VSS VSS sky130_fd_pr__nfet_01v8       w=0.5  l=0.5 ad=0.145 as=0.14
 * ----------------------------------------------------------------------------
 *  Reference current
 * ----------------------------------------------------------------------------
-* About 0.5 uA from (VDD - Vsg)/R at tt. VALID_N shorts the last segment while
-* the bias is not valid, so the reference is 10 % higher until BIASOK rises.
-XM3  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L for mirror matching
-XM4  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units set 0.25 uA per unit
-XR1  REF_GATE REF_1 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ 2.2 Mohm in four segments
-XR2  REF_1    REF_2 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
-XR3  REF_2    REF_3 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
-XR4  REF_3    REF_4 VSS sky130_fd_pr__res_high_po_0p35 l=550                                  $ segment
-XR5  REF_4    REF_EN VSS sky130_fd_pr__res_high_po_0p35 l=250                                 $ hysteresis segment, 10 % of the total
-XM5  REF_4    VALID_N REF_EN VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 250 kohm
-XM6  REF_EN   PD_N    VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 2.45 Mohm
+* About 0.57 uA from (VDD - Vsg)/R at tt. VALID_N shorts the last segment while
+* the bias is not valid, so the reference is 18 % higher until BIASOK rises,
+* which gives about 35 mV of supply hysteresis.
+XM3  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ regular Vt, nearly twice the matching of LVT
+XM4  REF_GATE REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two units set Iref/2 per unit
+XR1  REF_GATE REF_1 VSS sky130_fd_pr__res_high_po_0p35 l=275                                  $ 1.1 Mohm in four segments
+XR2  REF_1    REF_2 VSS sky130_fd_pr__res_high_po_0p35 l=275                                  $ segment
+XR3  REF_2    REF_3 VSS sky130_fd_pr__res_high_po_0p35 l=275                                  $ segment
+XR4  REF_3    REF_4 VSS sky130_fd_pr__res_high_po_0p35 l=275                                  $ segment
+XR5  REF_4    REF_EN VSS sky130_fd_pr__res_high_po_0p35 l=200                                 $ hysteresis segment, 18 % of the rest
+XM5  REF_4    VALID_N REF_EN VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 200 kohm
+XM6  REF_EN   PD_N    VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ few kohm against 1.3 Mohm
 XM7  REF_GATE PD_N    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
 
 * ----------------------------------------------------------------------------
 *  Current comparator
 * ----------------------------------------------------------------------------
-* BIAS_LOW is pulled up by twice the reference and down by the copy of one
-* reference diode, so it falls once IBIAS exceeds about half of 10 uA.
-XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units, twice the reference
-XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
-XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
-XM11 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
+* BIAS_LOW is pulled up by 1.5 times the reference and down by the copy of one
+* reference diode, so it falls once IBIAS exceeds about 4 uA of 10 uA.
+XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three units, 1.5 times the reference
+XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
+XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
 XM12 BIAS_LOW PD_N     COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch, copy source stays at VSS
 XM13 COPY     VBN      VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ same device as each reference diode
 XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
@@ -44,16 +44,17 @@ XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 a
 * ----------------------------------------------------------------------------
 *  Supply comparator
 * ----------------------------------------------------------------------------
-* Two NMOS gate voltages plus a resistor drop must be exceeded before the stack
-* current beats half the reference, which places the threshold near 1.5 V and
-* lets it follow the NMOS thresholds across corners.
-XM15 STACK_FEED PD          VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ thick oxide, pA when off
-XR6  STACK_FEED STACK_TOP   VSS sky130_fd_pr__res_high_po_0p35 l=700                                 $ 0.7 Mohm sets about 0.15 V of the threshold
-XM16 STACK_TOP  STACK_TOP   STACK_GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt, long L for a steady Vgs
-XM17 STACK_GATE STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=2   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ mirror master, same as XM16
+* The stack conducts half the reference once the supply exceeds two NMOS gate
+* voltages, near 1.49 V at ss_cold, so the threshold follows the NMOS
+* thresholds across corners. With no series resistor in the stack, 1 mV of
+* mismatch in the copy or in the reference mirror moves the threshold by about
+* 3 mV instead of 4 to 7 mV.
+XM15 STACK_TOP  PD          VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ thick oxide, pA when off
+XM16 STACK_TOP  STACK_TOP   STACK_GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L sets the threshold level and its matching
+XM17 STACK_GATE STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=7   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ mirror master, same as XM16
 XM18 STACK_GATE PD          VSS VSS sky130_fd_pr__nfet_01v8   w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ clamps the mirror off in power-down
-XM19 SUPPLY_LOW REF_GATE    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1  l=2   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ one unit, half the reference
-XM20 SUPPLY_LOW STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=2   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 1:1 copy of the stack current
+XM19 SUPPLY_LOW REF_GATE    VDD VDD sky130_fd_pr__pfet_01v8   w=2    l=2   ad=0.58  as=0.58  pd=4.58 ps=4.58   $ one unit, half the reference
+XM20 SUPPLY_LOW STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=7   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 1:1 copy of the stack current
 XM21 SUPPLY_LOW PD_N        VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
 
 * ----------------------------------------------------------------------------
