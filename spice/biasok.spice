@@ -55,7 +55,7 @@ XM17 STACK_GATE STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=7   ad=0.
 XM18 STACK_GATE PD          VSS VSS sky130_fd_pr__nfet_01v8   w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ clamps the mirror off in power-down
 * XC1 slows the stack copy after PD falls, so the reference is settled before
 * XM20 can pull SUPPLY_LOW down. Without it a PD release a few mV under the
-* threshold raised BIASOK for up to 1.7 us, long enough for READY.
+* falling threshold raised BIASOK for up to 1.7 us, long enough for READY.
 XC1  STACK_GATE VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        $ about 0.2 pF, no pulse down to the falling threshold
 XM19 SUPPLY_LOW REF_GATE    VDD VDD sky130_fd_pr__pfet_01v8   w=2    l=2   ad=0.58  as=0.58  pd=4.58 ps=4.58   $ one unit, half the reference
 XM20 SUPPLY_LOW STACK_GATE  VSS VSS sky130_fd_pr__nfet_01v8   w=1    l=7   ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 1:1 copy of the stack current
