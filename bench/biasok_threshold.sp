@@ -34,8 +34,8 @@ set num_threads=1
 save v(vdd) v(biasok)
 tran 200n $&tend
 
-* BIASOK must be low when the slow part starts. If it is already high there,
-* no rise is found and the figure is missing.
+* BIASOK must be low when the slow part starts. If it is high there and stays
+* high, no rise is found and the figure is missing.
 let biasok_above = v(biasok) - 0.5 * v(vdd)
 meas tran biasok_start find biasok_above at=$&tsweep
 meas tran biasok_at when biasok_above=0 rise=1 td=$&tsweep
