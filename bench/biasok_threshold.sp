@@ -7,7 +7,7 @@ BIASOK supply threshold on a slow ramp
 
 * supply ramp, fast to 1.1 V and slow from there to the corner's supply
 * The slow part runs at 2 to 2.8 mV/us, where the comparator's delay raises the
-* threshold by under 2 mV. The lowest threshold at the corners is near 1.3 V,
+* threshold by 2 mV at most. The lowest threshold at the corners is near 1.3 V,
 * well above the end of the fast part.
 .param vstart=1.1 tfast=20u tslow=300u
 .param tsweep={1u+tfast} tend={3u+tfast+tslow}
