@@ -59,8 +59,9 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
     parameter real rpd     = 3e3     from (0:inf);   // Ohm, output pull-down while PD is high
     parameter real iq      = 40e-6   from [0:inf);   // A, output quiescent current
     parameter real rbias   = 60e3    from (0:inf);   // Ohm, IBIAS input to VSS
-    parameter real ibiasok = 5e-6    from (0:inf);   // A, IBIAS at which BIASOK rises
-    parameter real vbiasok = 1.55    from (0:inf);   // V, supply at which BIASOK rises
+    parameter real rbiasoff = 1e12   from (0:inf);   // Ohm, IBIAS input to VSS while PD is high
+    parameter real ibiasok = 4e-6    from (0:inf);   // A, IBIAS at which BIASOK rises
+    parameter real vbiasok = 1.49    from (0:inf);   // V, supply at which BIASOK rises
     parameter real twind   = 1e-9    from (0:inf);   // s, recovery of the integrator beyond the output range
 
     // Internal nodes carry volts. cnorm scales their currents so that the
@@ -117,10 +118,12 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
         // ---------------------------------------------------------------------
         // The bias lines are taken as charged, so FASTCHG has no effect and
         // the output starts to slew as soon as PD falls.
-        I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
+        // IBIAS is cut from its diode while PD is high, so the pin then takes
+        // almost nothing and rises to the reference's compliance.
+        enable  = logistic((0.5 * vdd - V(PD, VSS)) / 0.02);
+        I(IBIAS, VSS) <+ enable * V(IBIAS, VSS) / rbias + V(IBIAS, VSS) / rbiasoff;
         bias_ok = logistic((V(IBIAS, VSS) / rbias - ibiasok) / (0.05 * ibiasok))
                   * logistic((vdd - vbiasok) / 0.01);
-        enable  = logistic((0.5 * vdd - V(PD, VSS)) / 0.02);
         on      = enable * bias_ok;
         V(BIASOK, VSS) <+ bias_ok * enable * vdd;
 
