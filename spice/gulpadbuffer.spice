@@ -9,13 +9,14 @@
 
 .subckt gulpadbuffer PAD OUT IBIAS CLK PD READY VDD VSS
 
-XPDB  PD PD_INT VDD VSS pd_buf
+XPDB  PD PD_SEQ PD_INT VDD VSS pd_buf
 XCORE PAD OUT IBIAS PD_INT FASTCHG BIASOK VDD VSS gpb_core
-XSEQ  CLK PD_INT BIASOK FASTCHG READY VDD VSS wake_seq
+XSEQ  CLK PD_SEQ BIASOK FASTCHG READY VDD VSS wake_seq
 
-* wire estimates, sequencer to bias
+* wire estimates
 CWFC FASTCHG VSS 10f
 CWOK BIASOK VSS 10f
+CWPS PD_SEQ VSS 10f
 CWPD PD_INT VSS 20f
 
 .ends gulpadbuffer

@@ -1,13 +1,16 @@
 * ============================================================================
-*  pd_buf.spice    power-down input Schmitt buffer
+*  pd_buf.spice    power-down input Schmitt buffer, two paths
 * ============================================================================
-* The analog power-down switches conduct from about 0.5 V and the sequencer's
-* reset gate near mid-supply. Both take this buffered level, so a runt on PD
-* either reaches both or neither.
+* The sequencer's reset takes PD_SEQ straight after the input Schmitt trigger.
+* The analog power-down switches and the output header take PD_INT, which
+* follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
+* must then last about 5 ns before any analog switch conducts, while 0.5 ns
+* already resets the sequencer and drops READY. The second trigger is
+* regenerative, so PD_INT never stops part way in the switches' threshold.
 
-.subckt pd_buf PD PD_INT VDD VSS
+.subckt pd_buf PD PD_SEQ PD_INT VDD VSS
 
-* Schmitt trigger, inverting
+* input Schmitt trigger, inverting
 XMP1 UPPER PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ regular Vt, low leakage in power-down
 XMP2 PD_N  PD    UPPER VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stacked with XMP1
 XMP3 UPPER PD_N  VSS   VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ feedback, sets the falling threshold
@@ -15,8 +18,27 @@ XMN1 LOWER PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29 
 XMN2 PD_N  PD    LOWER VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ stacked with XMN1
 XMN3 LOWER PD_N  VDD   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ feedback, sets the rising threshold
 
-* output driver
-XMP4 PD_INT PD_N VDD   VDD sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ drives about 50 fF of switch gates and cells
-XMN4 PD_INT PD_N VSS   VSS sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ L = 0.5 um, off with VDD across it in power-down
+* sequencer path
+XMP4 PD_SEQ PD_N VDD   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ about 15 fF: nor2b input, 10 fF wire, XRD end
+XMN4 PD_SEQ PD_N VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ off with VDD across it in power-down
+
+* analog path delay, 30 kohm and 130 fF
+XRD  PD_SEQ DELAY VSS sky130_fd_pr__res_high_po w=0.35 l=30                                    $ light load on PD_SEQ, isolates XCD
+XCD  DELAY  VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                         $ 100 fF, with the XMP5 to XMN6 gates about 4 ns
+XMN9 DELAY  PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ empties XCD in 0.3 ns once PD falls
+
+* analog path Schmitt trigger, inverting
+XMP5 UPPER2 DELAY  VDD    VDD sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ twice the input trigger, drives the output stage
+XMP6 PD_ANN DELAY  UPPER2 VDD sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ stacked with XMP5
+XMP7 UPPER2 PD_ANN VSS    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ feedback, same ratio as XMP3
+XMN5 LOWER2 DELAY  VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ twice the input trigger
+XMN6 PD_ANN DELAY  LOWER2 VSS sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ stacked with XMN5
+XMN7 LOWER2 PD_ANN VDD    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ feedback, same ratio as XMN3
+
+* analog path driver
+* PD_INT carries about 180 fF: the 40/0.35 output header (116 fF of gate), the
+* other power-down gates of classab, bias and biasok (45 fF) and 20 fF of wire.
+XMP8 PD_INT PD_ANN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 180 fF in about 1 ns at ss_cold
+XMN8 PD_INT PD_ANN VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ release edge, off in power-down
 
 .ends pd_buf
