@@ -1,28 +1,52 @@
-gulpadbuffer runt pulses on PD while tracking
+gulpadbuffer runts and short pulses on PD while tracking
 * ============================================================================
-*  runt.sp    10 ns runts on PD after READY, READY or OUT
+*  runt.sp    PD runts and short pulses after READY
 * ============================================================================
-* Each runt must either drop READY or leave OUT within 0.1 % of its value
-* before the runt. Runts are 1.5 us apart, so a runt that resets the
-* sequencer is followed by a full wake-up before the next.
+* Each pulse must either drop READY or leave OUT within 0.1 % of its value
+* before the pulse. READY must be high before each pulse, or the pulse proves
+* nothing and counts as a miss. The spacing follows what each pulse does at
+* every corner. The low runts and the 0.2 ns pulse reach neither path. The
+* 0.5 to 3 ns pulses reset the sequencer alone, and READY returns 0.94 us
+* later. The 10 ns runts from 1.25 V up power the analog blocks down as well,
+* and READY returns after 1.1 us.
 
 .include ../spice/gulpadbuffer.spice
 
-.param trel=0.2u edge=1n width=10n gap=1.5u
-.param t1=1.6u t2={t1+gap} t3={t2+gap} t4={t3+gap} tend={t4+gap}
+.param trel=0.2u edge=1n fast=0.1n width=10n
+.param quiet=0.35u reseq=1.0u rewake=1.3u window=0.3u
 .param level1=0.65 level2=1.0 level3=1.25 level4={vdd}
+
+* pulse starts
+.param t_runt065  = 1.5u
+.param t_runt100  = {t_runt065+quiet}
+.param t_pulse0n2 = {t_runt100+quiet}
+.param t_pulse0n5 = {t_pulse0n2+quiet}
+.param t_pulse0n7 = {t_pulse0n5+reseq}
+.param t_pulse1n  = {t_pulse0n7+reseq}
+.param t_pulse2n  = {t_pulse1n+reseq}
+.param t_pulse3n  = {t_pulse2n+reseq}
+.param t_runt125  = {t_pulse3n+reseq}
+.param t_runtvdd  = {t_runt125+rewake}
+.param tend       = {t_runtvdd+window+10n}
 
 * supply and bias
 VDD    vdd 0 {vdd}
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 10meg
 
-* release, then runts of rising height, through 50 ohm
+* release, 10 ns runts with 1 ns edges, full-height pulses with 0.1 ns edges
+* Widths are taken at half height.
 VPD    pd_in 0 pwl(0 {vdd} {trel} {vdd} {trel+edge} 0
-+ {t1} 0 {t1+edge} {level1} {t1+width} {level1} {t1+width+edge} 0
-+ {t2} 0 {t2+edge} {level2} {t2+width} {level2} {t2+width+edge} 0
-+ {t3} 0 {t3+edge} {level3} {t3+width} {level3} {t3+width+edge} 0
-+ {t4} 0 {t4+edge} {level4} {t4+width} {level4} {t4+width+edge} 0)
++ {t_runt065}  0 {t_runt065+edge}  {level1} {t_runt065+width}  {level1} {t_runt065+width+edge}  0
++ {t_runt100}  0 {t_runt100+edge}  {level2} {t_runt100+width}  {level2} {t_runt100+width+edge}  0
++ {t_pulse0n2} 0 {t_pulse0n2+fast} {vdd}    {t_pulse0n2+0.2n}  {vdd}    {t_pulse0n2+0.2n+fast}  0
++ {t_pulse0n5} 0 {t_pulse0n5+fast} {vdd}    {t_pulse0n5+0.5n}  {vdd}    {t_pulse0n5+0.5n+fast}  0
++ {t_pulse0n7} 0 {t_pulse0n7+fast} {vdd}    {t_pulse0n7+0.7n}  {vdd}    {t_pulse0n7+0.7n+fast}  0
++ {t_pulse1n}  0 {t_pulse1n+fast}  {vdd}    {t_pulse1n+1n}     {vdd}    {t_pulse1n+1n+fast}     0
++ {t_pulse2n}  0 {t_pulse2n+fast}  {vdd}    {t_pulse2n+2n}     {vdd}    {t_pulse2n+2n+fast}     0
++ {t_pulse3n}  0 {t_pulse3n+fast}  {vdd}    {t_pulse3n+3n}     {vdd}    {t_pulse3n+3n+fast}     0
++ {t_runt125}  0 {t_runt125+edge}  {level3} {t_runt125+width}  {level3} {t_runt125+width+edge}  0
++ {t_runtvdd}  0 {t_runtvdd+edge}  {level4} {t_runtvdd+width}  {level4} {t_runtvdd+width+edge}  0)
 RPD    pd_in pd 50
 VCLK   clk_in 0 pulse(0 {vdd} 0 {edge} {edge} 9n 20n)
 RCLK   clk_in clk 50
@@ -34,36 +58,41 @@ XDUT pad out ibias clk pd ready vdd 0 gulpadbuffer
 CLOAD out 0 5p
 CREADY ready 0 20f
 
-.csparam t1={t1} t2={t2} t3={t3} t4={t4} tend={tend} half={vdd/2}
+.csparam t_runt065={t_runt065} t_runt100={t_runt100} t_pulse0n2={t_pulse0n2}
+.csparam t_pulse0n5={t_pulse0n5} t_pulse0n7={t_pulse0n7} t_pulse1n={t_pulse1n}
+.csparam t_pulse2n={t_pulse2n} t_pulse3n={t_pulse3n} t_runt125={t_runt125}
+.csparam t_runtvdd={t_runtvdd} tend={tend} window={window} half={vdd/2}
 
 .control
 set num_threads=1
-save v(out) v(ready) v(xdut.pd_int)
+save v(out) v(ready) v(xdut.pd_int) v(xdut.xpdb.delay)
 tran 1n $&tend
 
-* READY must be up before the first runt, or the test proves nothing
+* one check a pulse
 let misses = 0
-meas tran ready_first find v(ready) at=$&t1
-if ready_first lt $&half
-  echo "READY is low before the first runt"
-  let misses = 100
-end
+foreach name runt065 runt100 pulse0n2 pulse0n5 pulse0n7 pulse1n pulse2n pulse3n runt125 runtvdd
+  let before = t_$name - 5n
+  let after = t_$name + window
+  meas tran ready_pre_$name find v(ready) at=$&before
+  meas tran out_before_$name find v(out) at=$&before
+  meas tran out_low_$name min v(out) from=$&before to=$&after
+  meas tran out_high_$name max v(out) from=$&before to=$&after
+  meas tran ready_low_$name min v(ready) from=$&before to=$&after
+  meas tran pd_int_peak_$name max v(xdut.pd_int) from=$&before to=$&after
+  meas tran delay_peak_$name max v(xdut.xpdb.delay) from=$&before to=$&after
+  let error_pct = (out_high_$name - out_low_$name) / out_before_$name * 100
+  let fell = ready_low_$name lt $&half
+  echo "error_pct_$name = $&error_pct"
+  echo "ready_fell_$name = $&fell"
 
-* one check a runt
-foreach k 1 2 3 4
-  let before = t$k - 5n
-  let after = t$k + 300n
-  meas tran out_before_$k find v(out) at=$&before
-  meas tran out_low_$k min v(out) from=$&before to=$&after
-  meas tran out_high_$k max v(out) from=$&before to=$&after
-  meas tran ready_low_$k min v(ready) from=$&before to=$&after
-  meas tran pd_int_peak_$k max v(xdut.pd_int) from=$&before to=$&after
-  let error_pct = (out_high_$k - out_low_$k) / out_before_$k * 100
-  let fell = ready_low_$k lt $&half
-  echo "error_pct_runt$k = $&error_pct"
-  echo "ready_fell_runt$k = $&fell"
-  if (fell eq 0) and (error_pct gt 0.1)
+  * READY low before the pulse leaves the pulse untested
+  if ready_pre_$name lt $&half
+    echo "READY is low before $name"
     let misses = misses + 1
+  else
+    if (fell eq 0) and (error_pct gt 0.1)
+      let misses = misses + 1
+    end
   end
 end
 echo "runt_misses = $&misses"

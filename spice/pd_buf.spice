@@ -4,9 +4,9 @@
 * The sequencer's reset takes PD_SEQ straight after the input Schmitt trigger.
 * The analog power-down switches and the output header take PD_INT, which
 * follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
-* must then last about 5 ns before any analog switch conducts, while 0.5 ns
-* already resets the sequencer and drops READY. The second trigger is
-* regenerative, so PD_INT never stops part way in the switches' threshold.
+* must then last 5 ns at ff_hot, and 6 ns or more at tt and ss_cold, before
+* any analog switch conducts, while 0.5 ns already drops READY. The second
+* trigger is regenerative, so PD_INT never rests part way up.
 
 .subckt pd_buf PD PD_SEQ PD_INT VDD VSS
 
@@ -22,10 +22,12 @@ XMN3 LOWER PD_N  VDD   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 XMP4 PD_SEQ PD_N VDD   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ about 15 fF: nor2b input, 10 fF wire, XRD end
 XMN4 PD_SEQ PD_N VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ off with VDD across it in power-down
 
-* analog path delay, 30 kohm and 130 fF
-XRD  PD_SEQ DELAY VSS sky130_fd_pr__res_high_po w=0.35 l=30                                    $ light load on PD_SEQ, isolates XCD
-XCD  DELAY  VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                         $ 100 fF, with the XMP5 to XMN6 gates about 4 ns
-XMN9 DELAY  PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ empties XCD in 0.3 ns once PD falls
+* analog path delay, 31 kohm and 160 fF
+* XMN9 empties the delay as soon as PD falls, so PD_INT releases 2 ns after
+* PD_SEQ and a burst of short pulses cannot build up on XCD.
+XRD  PD_SEQ DELAY VSS sky130_fd_pr__res_high_po w=0.35 l=30                                    $ 31 kohm, isolates XCD from PD_SEQ
+XCD  DELAY  VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                         $ 100 fF, 160 fF with the XMP5 to XMN6 gates
+XMN9 DELAY  PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ off with VDD across it in power-down
 
 * analog path Schmitt trigger, inverting
 XMP5 UPPER2 DELAY  VDD    VDD sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ twice the input trigger, drives the output stage
@@ -38,7 +40,7 @@ XMN7 LOWER2 PD_ANN VDD    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.
 * analog path driver
 * PD_INT carries about 180 fF: the 40/0.35 output header (116 fF of gate), the
 * other power-down gates of classab, bias and biasok (45 fF) and 20 fF of wire.
-XMP8 PD_INT PD_ANN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 180 fF in about 1 ns at ss_cold
+XMP8 PD_INT PD_ANN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 180 fF in 0.6 ns (10 to 90 %) at ss_cold
 XMN8 PD_INT PD_ANN VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ release edge, off in power-down
 
 .ends pd_buf
