@@ -11,6 +11,7 @@ gulpadbuffer runts and short pulses on PD while tracking
 * and READY returns after 1.1 us.
 
 .include ../spice/gulpadbuffer.spice
+.include ibias_source.spice
 
 .param trel=0.2u edge=1n fast=0.1n width=10n
 .param quiet=0.35u reseq=1.0u rewake=1.3u window=0.3u
@@ -31,8 +32,7 @@ gulpadbuffer runts and short pulses on PD while tracking
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
-RBIAS  ibias 0 10meg
+XIBIAS ibias vdd ibias_source
 
 * release, 10 ns runts with 1 ns edges, full-height pulses with 0.1 ns edges
 * Widths are taken at half height.
