@@ -98,6 +98,45 @@ def test_crossing_between_samples():
     assert found == pytest.approx(60e-9 * np.log(1000), rel=0.002)
 
 
+@pytest.mark.parametrize("rise_rate, fall_rate", [(10e6, 4e6), (4e6, 10e6)])
+def test_slew_rates(rise_rate, fall_rate):
+    # The ramps run to 90 % of the step, so 20 % to 80 % lies on them.
+    start_rise = RISE_AT + 0.1 * EDGE
+    start_fall = FALL_AT + 0.1 * EDGE
+    out = (0.4 + slew_response(start_rise, 5e-9, rise_rate, 0.1, 10e-9)
+           - slew_response(start_fall, 5e-9, fall_rate, 0.1, 10e-9))
+    rise, fall = settle.measure_slew(TIME, pad_steps(), out)
+    assert rise == pytest.approx(rise_rate, rel=0.01)
+    assert fall == pytest.approx(fall_rate, rel=0.01)
+
+
+def test_slew_falling_step_first():
+    pad = 1.4 - (edge(RISE_AT) - edge(FALL_AT))
+    out = (1.4 - slew_response(RISE_AT, 5e-9, 3e6, 0.1, 10e-9)
+           + slew_response(FALL_AT, 5e-9, 8e6, 0.1, 10e-9))
+    rise, fall = settle.measure_slew(TIME, pad, out)
+    assert rise == pytest.approx(8e6, rel=0.01)
+    assert fall == pytest.approx(3e6, rel=0.01)
+
+
+def test_slew_of_rc_steps():
+    # a single pole passes 20 % and 80 % of its move tau ln 4 apart
+    out = 0.4 + rc_response(RISE_AT, 60e-9) - rc_response(FALL_AT, 25e-9)
+    rise, fall = settle.measure_slew(TIME, pad_steps(), out)
+    assert rise == pytest.approx(0.6 / (60e-9 * np.log(4)), rel=0.01)
+    assert fall == pytest.approx(0.6 / (25e-9 * np.log(4)), rel=0.01)
+
+
+def test_slew_over_full_range():
+    # 0.1 to 1.7 V, the swing of the full-range bench at 1.8 V
+    pad = 0.1 + 1.6 * (edge(RISE_AT) - edge(FALL_AT))
+    out = 0.1 + 1.6 * (slew_response(RISE_AT, 5e-9, 6e6 / 1.6, 0.1, 10e-9)
+                       - slew_response(FALL_AT, 5e-9, 3e6 / 1.6, 0.1, 10e-9))
+    rise, fall = settle.measure_slew(TIME, pad, out)
+    assert rise == pytest.approx(6e6, rel=0.01)
+    assert fall == pytest.approx(3e6, rel=0.01)
+
+
 # ----------------------------------------------------------------------------
 #  Waveforms that must fail
 # ----------------------------------------------------------------------------
@@ -126,6 +165,20 @@ def test_stuck_output_fails():
         settle.measure(TIME, pad_steps(), out)
 
 
+def test_slew_of_stuck_output_fails():
+    out = 0.9 + 0.1 * (rc_response(RISE_AT, 25e-9) - rc_response(FALL_AT, 25e-9))
+    with pytest.raises(WaveformError, match="output moves"):
+        settle.measure_slew(TIME, pad_steps(), out)
+
+
+def test_slew_of_output_short_of_the_step_fails():
+    # an output that stops at half its move never reaches the 80 % level
+    time = np.arange(0.0, 1e-6, 1e-9)
+    out = 0.4 + 0.5 * -np.expm1(-time / 50e-9)
+    with pytest.raises(WaveformError, match="never passes 1.2000 V on the rising step"):
+        settle.slew_rate(time, out, 0.0, time[-1], 0.4, 1.4, "rising")
+
+
 @pytest.mark.parametrize("pad", [
     0.4 + edge(RISE_AT),
     0.4 + edge(RISE_AT) - edge(FALL_AT) + edge(3.5e-6),
@@ -147,6 +200,21 @@ def test_script_on_synthetic_file(tmp_path, write_wrdata, run_post, read_figures
     values = read_figures(result.stdout)
     assert values["settle_ns"] == pytest.approx(rc_answer(60e-9) * 1e9, rel=0.01)
     assert values["settle_fall_ns"] == pytest.approx(rc_answer(25e-9) * 1e9, rel=0.01)
+    assert values["slew_rise_V_per_us"] == pytest.approx(0.6 / (60e-3 * np.log(4)), rel=0.01)
+    assert values["slew_fall_V_per_us"] == pytest.approx(0.6 / (25e-3 * np.log(4)), rel=0.01)
+
+
+@pytest.mark.parametrize("rise_rate, fall_rate", [(9e6, 4e6), (4e6, 9e6)])
+def test_script_prints_slew_rates(tmp_path, write_wrdata, run_post, read_figures,
+                                  rise_rate, fall_rate):
+    out = (0.4 + slew_response(RISE_AT, 5e-9, rise_rate, 0.1, 10e-9)
+           - slew_response(FALL_AT, 5e-9, fall_rate, 0.1, 10e-9))
+    write_wrdata(tmp_path / "settle.dat", {"time": TIME, "v(pad)": pad_steps(), "v(out)": out})
+    result = run_post("settle.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = read_figures(result.stdout)
+    assert values["slew_rise_V_per_us"] == pytest.approx(rise_rate / 1e6, rel=0.01)
+    assert values["slew_fall_V_per_us"] == pytest.approx(fall_rate / 1e6, rel=0.01)
 
 
 def test_script_finds_columns_by_name(tmp_path, write_wrdata, run_post, read_figures):
@@ -166,6 +234,8 @@ def test_script_on_ngspice_output(tmp_path, cases, run_ngspice, run_post, read_f
     values = read_figures(result.stdout)
     assert values["settle_ns"] == pytest.approx(rc_answer(50e-9) * 1e9, rel=0.01)
     assert values["settle_fall_ns"] == pytest.approx(rc_answer(50e-9) * 1e9, rel=0.01)
+    assert values["slew_rise_V_per_us"] == pytest.approx(0.6 / (50e-3 * np.log(4)), rel=0.01)
+    assert values["slew_fall_V_per_us"] == pytest.approx(0.6 / (50e-3 * np.log(4)), rel=0.01)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -176,7 +246,7 @@ def test_script_on_bad_case_fails(cases, run_post, case, message):
     result = run_post("settle.py", cases / case)
     assert result.returncode != 0
     assert message in result.stderr
-    assert "settle" not in result.stdout
+    assert result.stdout == ""
 
 
 def test_script_without_file_fails(tmp_path, run_post):
