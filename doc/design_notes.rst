@@ -283,3 +283,113 @@ kit's flip-flop model gives X when its reset lifts under an unknown clock
 unless D equals Q. The RTL run was clean. The counter now adds ``released``
 rather than 1, so D equals Q when the reset lifts, and the netlist run is
 clean too. The logic bench sums both runs in each figure.
+
+1.29 Sub-nanosecond PD pulse
+----------------------------
+
+A full-height PD pulse of 0.7 ns lifted the single buffered PD_INT to
+0.85 V. The class-AB power-down switches moved OUT by 22 mV while READY
+stayed high, because the 4/0.5 output of pd_buf drove about 180 fF and rose
+slowly between the switches' threshold and the sequencer's. pd_buf now has
+two outputs. PD_SEQ feeds the sequencer's reset directly, and PD_INT
+reaches every analog power-down switch through a 31 kohm and 160 fF delay
+and a second Schmitt trigger, with a 12/0.5 driver sized for the header.
+With 0.1 ns edges the sequencer resets for pulses of 0.5 ns, while the
+analog switches need 5 ns at ff_hot and 6 ns or more elsewhere.
+
+1.30 Slow analog release after the delay
+----------------------------------------
+
+The first two-path pd_buf discharged its delay through the resistor, so
+PD_INT released about 11 ns after PD_SEQ at ss_cold and the wake took one
+more clock cycle (1120.9 ns). XMN9 now empties the delay as soon as PD
+falls, and the wake time at ss_cold is 1100.9 ns again.
+
+1.31 Runt bench length
+----------------------
+
+Ten pulses at the old 1.5 us spacing would have made the runt bench about
+16 us long, and a larger step limit saved only 4 % of its time, which is set
+by clock edges and wake-ups. Each gap now follows what its pulse does
+(0.35, 1.0 or 1.3 us), and READY is checked before every pulse, so that a
+gap that is too short fails rather than passes. The bench is 9.16 us and
+takes about 5 minutes a corner.
+
+1.32 BIASOK supply threshold spread
+-----------------------------------
+
+At ss_cold 30 mismatch samples put the supply at which BIASOK rises between
+1.479 and 1.647 V, with a sigma of 43 mV, and a part at 3 sigma would reach
+1.68 V. The 0.7 Mohm resistor in the stack made its current rise slowly
+with the supply, so 1 mV of threshold shift in the copy XM20 moved the
+supply threshold by 7.3 mV, and the 1/2 LVT mirror units gave the largest
+share. The resistor is removed, the stack devices are 1/7 so that two gate
+voltages alone set the level, and the reference mirror uses regular-Vt 2/2
+units at twice the current. The sigma is now 12.1 mV, with a mean of
+1.493 V and a mean plus 3 sigma of 1.529 V (``biasok_threshold`` bench, 30
+samples, schematic). Units of L = 3 to 4 um gave 9 to 10 mV but slowed the
+reference after a PD release, so L stays at 2 um.
+
+1.33 BIASOK pulse after a PD release under the threshold
+--------------------------------------------------------
+
+With the supply a few mV under the falling threshold, a PD release raised
+BIASOK for up to 0.94 us before the change above and up to 1.7 us after the
+stack resistor was removed, long enough for the 47 clock edges that READY
+needs. XM20 pulled SUPPLY_LOW down before the reference had fallen from
+VDD, and once BIASOK was high the hysteresis held it there. A 0.2 pF MIM
+capacitor on STACK_GATE now delays the stack copy, and no pulse remains
+from the hysteresis band down to 30 mV under the falling threshold, at
+every corner and over mismatch samples (biasok alone, schematic, outside
+CI). BIASOK still rises about 174 ns after PD at ss_cold.
+
+1.34 Ramp of the BIASOK threshold bench
+---------------------------------------
+
+The 400 us ramp from 0 V raised the new comparator's threshold by 2.9 mV at
+ss_cold. The bench now rises to 1.1 V in 20 us and then at 2 to 2.8 mV/us,
+which adds 2 mV at most against a ramp ten times slower and halves the run
+time.
+
+%E2%
+
+1.36 Model pad leakage as a conductance
+---------------------------------------
+
+The model gave the pad a conductance to VSS and the same from VDD, sized
+from the worst leakage. Its pad current was zero at mid-supply and of the
+wrong sign near 0 V, where the transistors sink 65 to 218 pA into clamp_n
+at 85 C. Each clamp is now its own term, clamp_n a sink into VSS and
+clamp_p a source from VDD, each isat tanh(v / vsat) + g v with v across
+the clamp. The model bench fits both terms from sweeps of each clamp alone
+at 0, 27, 55 and 85 C.
+
+A single activation energy for each term, fitted in log over those four
+temperatures, put the model 12 % under the transistors at ff_hot, 85 C and
+VDD minus 0.1 V, because the channel part dominates at 0 C and the junction
+part at 85 C. Weighting the fit by the current cut that to 1 % but left
+26 % at 55 C. A second-order term in 1/T fits every temperature, so the
+row ``pad_current_model`` reads 4.6, 4.9 and 4.5 % at tt, ss_cold and
+ff_hot, and the same comparison at 70 C, which the fit does not use, reads
+at most 5 % (model bench, extracted clamps). The first two fits ran on a
+scratch deck outside the project with the same sweeps.
+
+1.37 IBIAS sunk in power-down and left out of the supply figures
+----------------------------------------------------------------
+
+While PD was high, XMPD1 sank IBIAS to VSS, and the benches returned the
+IBIAS source to ground, so the 10 uA showed in no supply figure. The pin
+now reaches the reference diode through an NMOS switch (XMIS) that opens in
+power-down, and XMPD1 only holds the diode node low. The macro then takes
+about 2 pA from IBIAS at tt and 20 pA at ff_hot in power-down, so the chip
+may cut its reference.
+
+An ideal current source cannot follow a pin that takes no current, and the
+10 Mohm beside it would drive the pin to 100 V. The pdcurrent, wake, frame,
+runt and leak benches, and the buffer-off copy of the model bench's leakage
+run, now feed IBIAS from VDD through a 1:1 PMOS mirror of kit devices
+(bench/ibias_source.spice), whose reference diode has a supply of its own.
+The pin rises to VDD in power-down and the supply figures count IBIAS. The
+active current at tt is 118.0 uA with IBIAS (108.0 uA of it from the VDD
+pin of the macro), and the powered-down current at ff_hot stays at
+152.0 nA.

@@ -48,6 +48,7 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
     parameter real fp2n    = 30e6    from (0:inf);   // Hz, second pole, NMOS pair alone
     parameter real fp2p    = 30e6    from (0:inf);   // Hz, second pole, PMOS pair alone
     parameter real fz      = 0       from [0:inf);   // Hz, loop zero while the NMOS pair conducts (0 for none)
+    parameter real vonz    = 0                ;   // V, input level from which the zero and fp2n act
     parameter real srrise  = 3e6     from (0:inf);   // V/s, rising slew rate into 5 pF
     parameter real srfall  = 3e6     from (0:inf);   // V/s, falling slew rate into 5 pF
 
@@ -68,7 +69,7 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
     // simulator tolerances act on them as on the pad and output.
     localparam real cnorm = 1e-9;
 
-    real vpad, vout, vdd, err, level_n, level_p, wu, share_n, tau2, rate, limit, target;
+    real vpad, vout, vdd, err, level_n, level_p, level_z, wu, share_n, tau2, rate, limit, target;
     real enable, bias_ok, on, iout, source, sink, scale;
     real kelvin, u, clamp_n, clamp_p;
 
@@ -134,6 +135,10 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
         level_n = 1 - (1 - logistic((vpad - vonn) / vwn)) * (1 - logistic((vout - vonn) / vwn));
         level_p = 1 - (1 - logistic((vonp - vpad) / vwp)) * (1 - logistic((vonp - vout) / vwp));
         wu = `M_TWO_PI * (fun * level_n + fup * level_p);
+
+        // The zero and the NMOS second pole show only above vonz, which at
+        // ff_hot lies far above the NMOS pair's turn-on.
+        level_z = 1 - (1 - logistic((vpad - vonz) / vwn)) * (1 - logistic((vout - vonz) / vwn));
         share_n = `M_TWO_PI * fun * level_n / wu;
 
         // ---------------------------------------------------------------------
@@ -157,10 +162,10 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
         // The zero comes with the NMOS pair, as a share of the slewing
         // current fed forward past the Miller integrator.
         if (fz > 0)
-            target = target + on * level_n * rate / (`M_TWO_PI * fz);
+            target = target + on * level_n * level_z * rate / (`M_TWO_PI * fz);
 
         // second pole weighted by each pair's share of the bandwidth
-        tau2 = (share_n / fp2n + (1 - share_n) / fp2p) / `M_TWO_PI;
+        tau2 = (share_n * level_z / fp2n + (1 - share_n * level_z) / fp2p) / `M_TWO_PI;
         I(stage2, VSS) <+ cnorm * (tau2 * ddt(V(stage2, VSS)) + V(stage2, VSS) - target);
 
         // ---------------------------------------------------------------------

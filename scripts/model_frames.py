@@ -23,7 +23,7 @@ DEFAULT      = "signoff/gulpadbuffer.toml"
 UNITS        = {"isn": "A", "vsn": "V", "gn": "S", "isn1": "K", "isn2": "K2", "gn1": "K",
                 "gn2": "K2", "isp": "A", "vsp": "V", "gp": "S", "isp1": "K", "isp2": "K2",
                 "gp1": "K", "gp2": "K2", "tleak": "K", "cpad": "F", "fun": "Hz", "fup": "Hz",
-                "vonn": "V", "vonp": "V", "vwn": "V", "vwp": "V", "fz": "Hz",
+                "vonn": "V", "vonp": "V", "vwn": "V", "vwp": "V", "vonz": "V", "fz": "Hz",
                 "fp2n": "Hz", "fp2p": "Hz", "srrise": "V/s", "srfall": "V/s",
                 "vomin": "V", "vomax": "V"}
 

@@ -300,6 +300,19 @@ def loop_zero_and_poles(levels, zeros, poles, pairs):
     return tuple(results)
 
 
+def zero_onset(levels, zeros):
+    """Level in V from which the top run of levels all show a loop zero."""
+    levels, zeros = (np.asarray(values, dtype=float) for values in (levels, zeros))
+    order = np.argsort(levels)
+    levels, zeros = levels[order], zeros[order]
+    missing = np.flatnonzero(~np.isfinite(zeros))
+    if missing.size == 0:
+        return float(levels[0])
+    if missing[-1] == levels.size - 1:
+        return math.inf
+    return float(0.5 * (levels[missing[-1]] + levels[missing[-1] + 1]))
+
+
 # ----------------------------------------------------------------------------
 #  Large steps
 # ----------------------------------------------------------------------------
@@ -429,6 +442,8 @@ def closed_loop_files(paths, levels):
             values.append(value)
     pairs = pair_bandwidths(levels, unity)
     zero, pole2_n, pole2_p = loop_zero_and_poles(levels, zeros, poles, pairs)
+    onset = zero_onset(levels, zeros)
+    pairs["vonz"] = onset if math.isfinite(onset) else float(max(levels))
     return pairs, zero, pole2_n, pole2_p, max(unity)
 
 

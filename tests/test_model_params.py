@@ -401,3 +401,19 @@ def test_train_takes_every_ordered_pair_once():
     assert set(steps) == {(a, b) for a in range(17) for b in range(17) if a != b}
     pieces = model_frames.pieces(order)
     assert [step for piece in pieces for step in zip(piece, piece[1:])] == steps
+
+
+# ----------------------------------------------------------------------------
+#  Onset of the loop zero
+# ----------------------------------------------------------------------------
+def test_zero_onset_between_levels():
+    levels = [0.3, 0.4, 0.5, 0.6, 0.7]
+    zeros = [math.inf, 11e6, math.inf, 12e6, 11e6]
+    assert model_params.zero_onset(levels, zeros) == pytest.approx(0.55)
+    assert model_params.zero_onset(levels[::-1], zeros[::-1]) == pytest.approx(0.55)
+
+
+def test_zero_onset_everywhere_and_nowhere():
+    levels = [0.3, 0.4, 0.5]
+    assert model_params.zero_onset(levels, [9e6, 10e6, 11e6]) == pytest.approx(0.3)
+    assert math.isinf(model_params.zero_onset(levels, [9e6, 10e6, math.inf]))
