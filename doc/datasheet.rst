@@ -23,7 +23,7 @@ lines and raises READY once the output has settled.
                           pair_p ─┴─► summing ─► classab ─┬─► OUT ── 5 pF
                    INN ◄──────────────────────────────────┘
      IBIAS ─► bias ─► tails, cascodes, class-AB bias, BIASOK
-     PD ────► pd_buf ─► bias, classab, wake_seq
+     PD ────► pd_buf ─► wake_seq (fast), bias and classab (delayed)
      CLK ───► wake_seq ─► FASTCHG, READY
 
 Each clamp is an ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` whose channel
@@ -35,7 +35,9 @@ rail through about 9 kohm of ``res_high_po``, so a full pad edge lifts it by
 
 The buffer has complementary ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` input
 pairs, which overlap by more than 600 mV in mid-range at the slow, cold
-corner. A folded cascode sums the four drain currents, and a floating
+corner. A folded cascode sums the four drain currents, with two cascoded
+slew sources of 9 uA into the NMOS output gate and the mirror, so that the
+falling slew nearly matches the rising one. A floating
 class-AB control sets the quiescent current of the common-source output pair
 at 40 uA. The Miller capacitance (3.1 pF on ``cap_mim_m3_1``) sits on the
 NMOS output gate only, so that OUT holds its value while the supply ramps.
@@ -43,12 +45,14 @@ Every bias line is mirrored from the external 10 uA. The tail and summing
 mirror lines are filtered with a 200 ns time constant, which FASTCHG
 bypasses while the lines charge.
 
-PD passes a Schmitt buffer before it reaches the analog power-down switches
-and the sequencer, so a runt acts on both or on neither. While PD is high the
-mirrors are pulled to their off rails, a regular-Vt header cuts the output
-PMOS from VDD and OUT is pulled to VSS. BIASOK rises once a mirrored copy of
-IBIAS exceeds half its nominal value and the supply exceeds a level that
-lies between 1.38 and 1.65 V over the corners and mismatch.
+PD passes a Schmitt buffer with two outputs. The sequencer's reset takes
+the fast one, and the analog power-down switches take a second one that
+follows through an RC delay of about 5 ns and a second Schmitt trigger, so
+any PD pulse drops READY before an analog switch conducts. While PD is high
+the mirrors are pulled to their off rails, a regular-Vt header cuts the
+output PMOS from VDD, OUT is pulled to VSS and IBIAS is cut from its
+reference diode. BIASOK rises once a mirrored copy of IBIAS exceeds about
+4 uA and the supply exceeds two NMOS gate voltages, 1.49 V at ss_cold.
 
 2. Pins
 =======
@@ -70,7 +74,8 @@ The macro has the pins below, in the order of its subcircuit.
      - Buffer output into the 5 pF ADC sampling capacitor
    * - IBIAS
      - input
-     - 10 uA bias current into the macro, sunk to VSS while PD is high
+     - 10 uA bias current into the macro, none while PD is high (the pin
+       then rises to the reference's compliance)
    * - CLK
      - input
      - Wake-up clock, 50 MHz
@@ -108,7 +113,7 @@ Every figure of this datasheet holds under the conditions below.
      - 0 C
      - 27 C
      - 85 C
-   * - IBIAS, current source with 10 Mohm beside it
+   * - IBIAS, PMOS current source from VDD
      -
      - 10 uA
      -
@@ -171,33 +176,43 @@ release.
      - ss_cold
      - ff_hot
    * - BIASOK rises
-     - 158.5 ns
-     - 170.3 ns
-     - 150.6 ns
+     - 146.1 ns
+     - 160.5 ns
+     - 134.6 ns
    * - FASTCHG falls
      - 340.5 ns
      - 360.8 ns
-     - 340.4 ns
+     - 320.4 ns
    * - READY rises (wake_time, at most 2000 ns)
      - 1080.6 ns
      - 1100.9 ns
-     - 1080.5 ns
+     - 1060.5 ns
    * - OUT error when READY rises (at most 0.1 %)
-     - 0.0005 %
-     - 0.0134 %
-     - 0.0002 %
+     - 0.0004 %
+     - 0.0122 %
+     - 0.0001 %
    * - CLK rising edges from BIASOK to READY
      - 47
      - 47
      - 47
-   * - Supply current while counting
-     - 107.7 uA
-     - 124.7 uA
-     - 127.9 uA
+   * - Supply current while counting, IBIAS counted
+     - 142.5 uA
+     - 135.8 uA
+     - 166.1 uA
+   * - Supply current while tracking, IBIAS counted
+     - 134.5 uA
+     - 117.8 uA
+     - 156.0 uA
+   * - IBIAS while powered down
+     - 2 pA
+     - 2 pA
+     - 20 pA
 
-READY is never high while PD is high or BIASOK is low. A PD runt of 0.65 V
-to VDD after READY acts on both the analog switches and the sequencer or on
-neither (``runt`` bench, no miss at any corner).
+READY is never high while PD is high or BIASOK is low. After READY, PD
+runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 to 3 ns with
+0.1 ns edges either drop READY or leave OUT within 0.1 % (``runt`` bench, no
+miss at any corner). Pulses of 0.5 ns or more drop READY, while the analog
+switches need about 5 ns at ff_hot and 6 ns or more elsewhere.
 
 5. Electrical characteristics
 =============================
@@ -212,19 +227,22 @@ tables as follows.
    * - Run
      - Command and tree
    * - R1
-     - ``signoff run signoff/gulpadbuffer.toml --only faults`` on the tree of
-       this datasheet (2026-12-23). Its clean pass runs every row at every
-       corner before the faults are planted. The flow rows read the reports
-       of ``make flow`` on the same tree.
+     - ``signoff run signoff/gulpadbuffer.toml`` on commit f479b10
+       (2026-12-23), which runs every row at every corner and then plants
+       the faults. The flow rows read the reports of ``make flow`` on the
+       same tree.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
-       clamps and pairs have not changed since.
+       clamps and pairs have not changed since. The pair_p configuration
+       ran again on commit 28084f3 for its record files, with the same
+       figure.
 
 In both runs the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were
 simulated as extracted by Magic, with capacitance only, and bias, biasok,
 summing, classab, pd_buf and the sequencer's kit cells as their schematics,
-at tt, ss_cold and ff_hot. The table gives every row of the specification,
+at tt, ss_cold and ff_hot. In the whole-circuit benches IBIAS comes from VDD
+through a 1:1 PMOS mirror of kit devices, so every supply figure counts it. The table gives every row of the specification,
 its worst figure over the corners and where it was taken.
 
 .. list-table::
@@ -257,19 +275,19 @@ its worst figure over the corners and where it was taken.
      - R1
    * - Settling to 0.1 %, 0.4 to 1.4 V into 5 pF
      - at most 1000 ns
-     - 446.7 ns
+     - 448.1 ns
      - ss_cold
      - extracted core
      - R1
    * - Phase margin into 5 pF, input 0 V to VDD
      - at least 55 deg
-     - 74.0 deg at 0.375 V
+     - 73.6 deg at 0.375 V
      - ff_hot
      - extracted pairs
      - R1
    * - Output error after every supply ramp
      - at most 10 mV
-     - 0.46 mV
+     - 0.43 mV
      - ff_hot
      - extracted core
      - R1
@@ -281,32 +299,32 @@ its worst figure over the corners and where it was taken.
      - R1
    * - Output error when READY rises
      - at most 0.1 %
-     - 0.0134 %
+     - 0.0122 %
      - ss_cold
      - extracted core
      - R1
-   * - Active supply current, typical
+   * - Active supply current, typical, IBIAS counted
      - at most 250 uA
-     - 107.7 uA
+     - 142.5 uA
      - tt
      - extracted core
      - R1
    * - Whole circuit through a frame, typical
      - at most 5 mV
-     - 0.33 mV
+     - 0.34 mV
      - tt
      - extracted core
      - R1
    * - Whole circuit through a frame, every corner
      - at most 5 mV
-     - 1.62 mV
+     - 1.33 mV
      - ff_hot
      - extracted core
      - R1
    * - Model 0.1 % settling against the transistors
      - at most 20 %
-     - 17.9 % (falling step)
-     - ff_hot
+     - 13.5 % (rising step)
+     - ss_cold
      - model against extracted core
      - R1
    * - Sequencer testbench, failed checks
@@ -345,9 +363,9 @@ its worst figure over the corners and where it was taken.
      - ss_cold
      - extracted core
      - R1
-   * - Powered-down supply current, 85 C, CLK low (stretch)
+   * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
-     - 152.0 nA
+     - 159.6 nA
      - ff_hot
      - extracted core
      - R1
@@ -359,8 +377,9 @@ CLK running during power-down the supply current is 3.5 uA at ff_hot
 (``pdcurrent`` bench), because the synchroniser and the clock gate still see
 CLK.
 
-The project holds the design to the rows below as well. The first eleven
-come from R1, and the five in configurations of their own from R2.
+The project holds the design to the rows below as well. Those of
+signoff/gulpadbuffer.toml come from R1, and the five in configurations of
+their own from R2.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +397,27 @@ come from R1, and the five in configurations of their own from R2.
      - extracted core
    * - Settling to 0.1 %, 1.4 to 0.4 V into 5 pF
      - at most 1000 ns
-     - 485.8 ns
+     - 313.7 ns
+     - ss_cold
+     - extracted core
+   * - Settling to 0.1 %, 0.1 V to VDD minus 0.1 V into 5 pF
+     - at most 1000 ns
+     - 575.5 ns
+     - ss_cold
+     - extracted core
+   * - Settling to 0.1 %, VDD minus 0.1 V to 0.1 V into 5 pF
+     - at most 1000 ns
+     - 451.1 ns
+     - ss_cold
+     - extracted core
+   * - Rising slew rate, 20 to 80 % of the full-range step
+     - at least 4 V/us
+     - 4.67 V/us
+     - ss_cold
+     - extracted core
+   * - Falling slew rate, 20 to 80 % of the full-range step
+     - at least 4 V/us
+     - 4.71 V/us
      - ss_cold
      - extracted core
    * - READY high while OUT is invalid, 100 ns and 10 us ramps
@@ -393,7 +432,7 @@ come from R1, and the five in configurations of their own from R2.
      - extracted core
    * - Supply at which BIASOK rises, 1 ms ramp
      - at most 1.65 V
-     - 1.544 V
+     - 1.494 V
      - ss_cold
      - extracted core
    * - Highest READY with IBIAS missing
@@ -401,7 +440,7 @@ come from R1, and the five in configurations of their own from R2.
      - 0.052 V
      - ss_cold
      - extracted core
-   * - PD runts that leave READY high while OUT moves
+   * - PD runts and 0.2 to 3 ns pulses that leave READY high while OUT moves
      - 0
      - 0
      - every corner
@@ -413,19 +452,25 @@ come from R1, and the five in configurations of their own from R2.
      - extracted core
    * - Bandwidth, NMOS pair alone
      - 4 to 6 MHz
-     - 4.52 MHz
+     - 4.54 MHz
      - tt
      - extracted pairs
    * - Bandwidth, PMOS pair alone
      - 4 to 6 MHz
-     - 5.14 MHz
+     - 5.22 MHz
      - tt
      - extracted pairs
    * - Bandwidth, both pairs
      - at most 12 MHz
-     - 10.64 MHz
+     - 10.79 MHz
      - tt
      - extracted pairs
+   * - Model pad current at 85 C against the transistors, 0.1 V, 0.9 V and
+       VDD minus 0.1 V
+     - at most 20 %
+     - 4.9 %
+     - ss_cold
+     - model against extracted core
    * - Pad leakage, sf, 1.95 V, 85 C (signoff/leak_sf.toml)
      - at most 2 nA
      - 1.22 nA
@@ -478,35 +523,39 @@ as the mean and the mean plus and minus 3 sigma.
    * - Offset at 0.1 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.86 mV, -13.51 to 11.79 mV
+     - -1.04 mV, -13.48 to 11.40 mV
    * - Offset at 0.4 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.86 mV, -12.02 to 10.29 mV
+     - -1.03 mV, -12.29 to 10.23 mV
    * - Offset at 0.9 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.48 mV, -7.10 to 6.13 mV
+     - -0.59 mV, -8.02 to 6.85 mV
    * - Offset at 1.4 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.46 mV, -7.98 to 7.07 mV
+     - -0.58 mV, -9.05 to 7.89 mV
    * - Offset at VDD minus 0.1 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.24 mV, -12.94 to 12.46 mV
+     - -0.62 mV, -14.43 to 13.19 mV
    * - Supply at which BIASOK rises
      - every sample at most 1.65 V
      - ss_cold
-     - 1.479 to 1.647 V
+     - 1.481 to 1.520 V
+   * - Supply at which BIASOK rises
+     - mean plus 3 sigma at most 1.65 V
+     - ss_cold
+     - 1.495 V, 1.466 to 1.524 V
    * - Quiescent supply current
      - sigma over mean at most 0.1
      - tt
-     - 0.042
+     - 0.059
    * - Range where both pairs conduct
      - every sample at least 250 mV
      - ss_cold
-     - 636 to 649 mV
+     - 635 to 649 mV
    * - Range where neither pair conducts
      - every sample 0 mV
      - ss_cold
@@ -514,9 +563,10 @@ as the mean and the mean plus and minus 3 sigma.
 
 The offset near the rails is set by the summing stage's top sources and by
 the pair that conducts alone there (doc/offset.rst, sections 2 and 5). The
-BIASOK threshold has the least margin: the worst sample is 3 mV under its
-bound, and a part at 3 sigma would reach about 1.68 V, still under the
-lowest supply.
+slew sources added to the summing stage (design note 1.35) moved the offset
+sigma by 1 to 4 % over 200 samples. The BIASOK threshold, which had only
+3 mV of margin, now has a sigma of about 12 mV and a mean plus 3 sigma of
+1.524 V against 1.65 V (design note 1.32).
 
 6.2 Crossings
 -------------
@@ -524,8 +574,9 @@ lowest supply.
 Each block's shortest bench ran once at ten crossings of process, supply,
 temperature and passives (``make crossings``, recorded in doc/crossings.rst),
 outside CI, with the drawn core extracted and the other blocks as
-schematics. Every row was met at every crossing. The worst figures are
-listed below.
+schematics, before the repairs of design review section 3 (E1 to E5).
+Every row was met at every crossing. The worst figures are listed below.
+They have not been taken again on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -578,8 +629,10 @@ are the following, with the error e = V(PAD) - V(OUT).
    * - Part
      - Equation
    * - Pad
-     - I(PAD) = C_pad dV(PAD)/dt + (I_leak / V_leak) V(PAD), and the same
-       conductance from VDD to PAD
+     - I(PAD) = C_pad dV(PAD)/dt + I_n(V(PAD)) - I_p(VDD - V(PAD)), where
+       each clamp leaks I(v) = I_sat tanh(v / V_sat) + g v, with I_sat and
+       g following exp(t_1 u + t_2 u^2) in u = 1/T_ref - 1/T and V_sat
+       proportional to T
    * - Input pairs
      - w_u = 2 pi (f_un s_n + f_up s_p), where s_n and s_p are logistic
        steps in the input level centred on each pair's turn-on
@@ -588,26 +641,34 @@ are the following, with the error e = V(PAD) - V(OUT).
        SR_fall otherwise
    * - Zero
      - the slewing rate divided by 2 pi f_z is fed past the integrator while
-       the NMOS pair conducts
+       the NMOS pair conducts and the input is above V_onz, the level from
+       which the AC fits show the zero
    * - Second pole
      - tau_2 dV_2/dt = V_int - V_2, with tau_2 weighted between the two
        pairs' second poles by their shares of w_u
    * - Output range
      - V_int is held softly between V_out,min and V_out,max, with no wind-up
    * - Power-down
-     - PD high pulls OUT to VSS through 3 kohm and BIASOK low
+     - PD high pulls OUT to VSS through 3 kohm and BIASOK low, and IBIAS
+       takes almost no current
 
 The ``model`` bench is one command (scripts/model_bench.py) that runs at
 every corner. It simulates its own short block runs on the transistors at
-that corner, all on gpb_core with the drawn core extracted: a DC sweep of
-the pad for leakage and output range, the 1 uA ramp of the cpad bench, the
+that corner, with the drawn core extracted: a DC sweep of the pad on
+gpb_core for leakage and output range, DC sweeps of each clamp alone at 0,
+27, 55 and 85 C for the clamp leakage fit (and of gpb_core at 70 and 85 C
+for the comparison below), the 1 uA ramp of the cpad bench, the
 closed-loop AC response into 5 pF at input levels 50 mV apart (fitted to
 two poles and a zero, and the pairs' bandwidths and turn-on levels fitted
 across the levels), and a step from 0.1 V to VDD minus 0.1 V and back for
 both slew rates. From these it writes the model card, then runs the 0.4 to
 1.4 V step and back on the transistors and on the model, and compares their
 0.1 % settling times. The step that is compared is never used for a
-parameter. The figures below were taken at each corner (``signoff sim
+parameter. It also compares the model's DC pad current at 85 C with that of
+gpb_core, buffer on, with the pad at 0.1 V, 0.9 V and VDD minus 0.1 V. 85 C
+is one of the fit temperatures, so this checks the model's equations and
+the clamps-alone fit, and the same comparison at 70 C, outside the fit, is
+printed without a limit. The figures below were taken at each corner (``signoff sim
 signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
 
 .. list-table::
@@ -619,55 +680,62 @@ signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
      - ss_cold
      - ff_hot
    * - Bandwidth, NMOS pair alone
-     - 4.52 MHz
-     - 4.36 MHz
+     - 4.54 MHz
+     - 4.40 MHz
      - 4.89 MHz
    * - Bandwidth, PMOS pair alone
-     - 5.14 MHz
-     - 4.40 MHz
-     - 5.34 MHz
+     - 5.22 MHz
+     - 4.46 MHz
+     - 5.51 MHz
    * - Bandwidth, widest level
-     - 10.64 MHz
-     - 9.20 MHz
-     - 10.41 MHz
+     - 10.79 MHz
+     - 9.29 MHz
+     - 10.61 MHz
    * - Second pole, NMOS and PMOS pair
-     - 19.8, 22.3 MHz
-     - 32.9, 23.6 MHz
-     - 9.0, 19.8 MHz
-   * - Zero, NMOS pair
-     - 8.33 MHz
-     - 7.58 MHz
-     - 7.42 MHz
+     - 19.3, 22.2 MHz
+     - 30.4, 23.2 MHz
+     - 9.4, 19.5 MHz
+   * - Zero, NMOS pair, and the level from which it acts
+     - 7.85 MHz, 0.525 V
+     - 7.03 MHz, 0.525 V
+     - 7.51 MHz, 1.225 V
    * - Slew rate, rising and falling
-     - 6.24, 2.87 V/us
-     - 5.00, 2.46 V/us
-     - 7.00, 3.23 V/us
+     - 6.27, 5.70 V/us
+     - 5.02, 4.74 V/us
+     - 7.07, 6.73 V/us
    * - Settling, rising step, transistors and model
-     - 280.9, 280.4 ns
-     - 446.7, 383.1 ns
-     - 225.5, 256.1 ns
+     - 280.7, 283.7 ns
+     - 448.1, 387.6 ns
+     - 223.9, 253.3 ns
    * - Settling, falling step, transistors and model
-     - 399.6, 433.1 ns
-     - 485.8, 512.4 ns
-     - 336.0, 396.1 ns
+     - 244.8, 234.1 ns
+     - 313.7, 318.7 ns
+     - 188.1, 211.1 ns
    * - settle_error_pct (the worse step, at most 20 %)
-     - 8.4 %
-     - 14.2 %
-     - 17.9 %
+     - 4.3 %
+     - 13.5 %
+     - 13.1 %
+   * - Pad current error at 85 C, worst of three levels (at most 20 %)
+     - 4.6 %
+     - 4.9 %
+     - 4.5 %
+   * - Pad current error at 70 C, outside the fit (no limit)
+     - 5.0 %
+     - 6.7 %
+     - 4.1 %
 
-The falling slew rate is the lower one at every corner, and it is under the
-architecture's first-cut target of 3 V/us at tt and ss_cold (design notes,
-section 1.25). The settling rows hold nevertheless, at 485.8 ns at worst
-for the falling step. At ff_hot the
-model's falling step is 18 % slow, because its zero acts in both directions
-and gives a small undershoot near 0.4 V. FASTCHG and the bias start-up are
-not modelled, so the model starts to slew as soon as PD falls.
+The falling slew rate is now within 17 % of the rising one at every corner
+(design note 1.35). At ss_cold the model's rising step is 13.5 % fast, and
+at ff_hot both steps are slow by 11 to 13 %. FASTCHG and the bias start-up
+are not modelled, so the model starts to slew as soon as PD falls.
 
 ``make frames`` runs the model, with each corner's parameters, over a train
 of frames that takes every step between the levels 0.1 V, 0.2 V and so on up
 to VDD minus 0.1 V, in both directions. doc/model_frames.rst records the
 command, the parameters and every result. The worst step is 1.60 to 0.10 V
 at ss_cold, which settles in 707.6 ns. Every step settled and none failed.
+That record was made with the model and circuit before the repairs of
+design review section 3, and has not been made again.
 
 8. Sequencer
 ============
@@ -809,9 +877,11 @@ gulpadbuffer) carry estimated wire loads.
 
 The plots below are written by ``make plots``, which runs the settle,
 stability, leak and frame benches with ``signoff sim`` into build/plots and
-draws them with scripts/plot_datasheet.py. They were made on 2026-12-23 from
-the present circuits, with the drawn core extracted and the other blocks as
-schematics. Running ``make frame``, the main job, writes its own plot to
+draws them with scripts/plot_datasheet.py. They were made on 2026-12-23,
+with the drawn core extracted and the other blocks as schematics, before
+the repairs of design review section 3. The settling plot therefore shows
+the slower falling step of the earlier summing stage, and the frame plot
+the earlier wake-up. They have not been made again. Running ``make frame``, the main job, writes its own plot to
 build/frame_tt.png and leaves these files alone.
 
 The settling plot shows the 0.4 to 1.4 V step and back at each corner, with

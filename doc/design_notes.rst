@@ -248,7 +248,8 @@ The model bench measures the slew rate between 30 % and 70 % of a step
 from 0.1 V to VDD minus 0.1 V and back. The falling rate is 2.87 V/us at tt
 and 2.46 V/us at ss_cold, under the 3 V/us that the architecture's
 first-cut targets give, while the rising rate is 5 to 7 V/us. The device
-that limits the falling rate has not been traced yet. No row
+that limits the falling rate was traced later to the folding
+current (note 1.35). No row
 of the specification is missed, because the 1.4 to 0.4 V step settles in
 485.8 ns at worst. The model takes both rates apart, so its settling
 agrees with the transistors' in both directions.
@@ -351,7 +352,34 @@ ss_cold. The bench now rises to 1.1 V in 20 us and then at 2 to 2.8 mV/us,
 which adds 2 mV at most against a ramp ten times slower and halves the run
 time.
 
-%E2%
+1.35 Folding current against the class-AB currents
+--------------------------------------------------
+
+The falling slew was 2.87 V/us at tt and 2.46 V/us at ss_cold, because a
+fully steered NMOS pair left only XM8 to charge GN. Top sources of eight
+units a side (20 uA) gave 4.9 V/us at ss_cold, but the extra current then
+passed through the class-AB control and the floating source at three times
+their design value, so the output quiescent current fell from 48 to 20 uA
+at tt and the worst phase margin from 74.0 to 62.7 deg. The top sources
+stay at 10 uA. Cascoded slew sources of 9 uA now feed GN and Y1 directly,
+and the bottom mirror (eight 5/2 units a side) takes both back, so the
+class-AB stage keeps its currents. The falling slew is 5.69, 4.71 and
+6.73 V/us at tt, ss_cold and ff_hot (``settle_full`` bench, extracted core
+with the other blocks as schematic), and the worst phase margin moved from
+74.0 to 73.6 deg. The active current at tt rose by about 24 uA.
+
+Slew sources made of 5/1 units on the filtered VBP line widened the offset
+sigma by 17 to 28 % over 200 samples, and 10/2 units slowed VBP during
+fast charge, so the ready error at ss_cold rose from 0.013 to 0.066 %. The
+slew sources are 15/3 units on a local line (VBS), copied from one VBP unit
+through an NMOS mirror. The offset sigma is then within 4 % of before over
+200 samples, and the ready error is 0.017 %.
+
+The local chain first passed the off-state leakage of its VBP unit on to
+XM14, which carried three times that current into GN while it was held low
+in power-down, and the powered-down current at ff_hot rose from 152 to
+200.6 nA. A foot switch on VBNC, which falls to VSS in power-down, now cuts
+the chain, and the figure is 159.5 nA.
 
 1.36 Model pad leakage as a conductance
 ---------------------------------------
@@ -371,7 +399,7 @@ part at 85 C. Weighting the fit by the current cut that to 1 % but left
 26 % at 55 C. A second-order term in 1/T fits every temperature, so the
 row ``pad_current_model`` reads 4.6, 4.9 and 4.5 % at tt, ss_cold and
 ff_hot, and the same comparison at 70 C, which the fit does not use, reads
-at most 5 % (model bench, extracted clamps). The first two fits ran on a
+at most 6.7 % (model bench, extracted clamps). The first two fits ran on a
 scratch deck outside the project with the same sweeps.
 
 1.37 IBIAS sunk in power-down and left out of the supply figures
@@ -389,7 +417,20 @@ An ideal current source cannot follow a pin that takes no current, and the
 runt and leak benches, and the buffer-off copy of the model bench's leakage
 run, now feed IBIAS from VDD through a 1:1 PMOS mirror of kit devices
 (bench/ibias_source.spice), whose reference diode has a supply of its own.
-The pin rises to VDD in power-down and the supply figures count IBIAS. The
-active current at tt is 118.0 uA with IBIAS (108.0 uA of it from the VDD
-pin of the macro), and the powered-down current at ff_hot stays at
-152.0 nA.
+The pin rises to VDD in power-down and the supply figures count IBIAS. Before
+the summing stage changed (note 1.35), the active current at tt was
+118.0 uA with IBIAS, against 107.7 uA without it, and the powered-down
+current at ff_hot stayed at 152.0 nA (wake and pdcurrent benches).
+
+1.38 Model settling at ff_hot after the faster falling slew
+-----------------------------------------------------------
+
+With the falling step 188 ns on the transistors at ff_hot, the model took
+256 ns, 36 % over the 20 % of ``model_agreement``. At 0.4 V and ff_hot the
+transistors' closed-loop response shows no zero and a second pole near
+80 MHz, but the model applied the NMOS pair's zero and second pole there,
+weighted by that pair's share of the bandwidth. At ff_hot the AC fits show
+the zero only above 1.15 V. The model bench now fits the level from which
+every fit shows the zero (``vonz``), and the zero and the NMOS second pole
+act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
+ff_hot (model bench).

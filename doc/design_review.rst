@@ -161,3 +161,74 @@ fix and the bench or run that covers it.
      - None in the circuit, because the figure stays under 2 nA. The case is
        kept as a row on the extracted core (1.22 nA).
      - ``signoff/leak_sf.toml``, row ``pad_leakage_sf``
+
+3. Review of the drawn core, model and sequencer
+================================================
+
+The macro with its core drawn, the model, the sequencer bench and the flow
+was read block by block, its benches and waveforms with it, and two short
+runs were made at tt outside CI. Each fault found is listed below with its
+fix and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At tt, with READY high, a full-height PD pulse of 0.7 ns lifted
+       PD_INT to 0.85 V. The class-AB power-down switches moved OUT by 22 mV
+       while READY stayed high.
+     - Serious
+     - pd_buf feeds the sequencer's reset directly (PD_SEQ) and the analog
+       switches through an RC delay and a second Schmitt trigger (PD_INT),
+       whose driver is sized for the 40/0.35 header. READY falls for pulses
+       of 0.5 ns, and the analog switches need 5 ns or more (design notes
+       1.29 to 1.31).
+     - ``runt`` bench at every corner, with 10 ns runts and full-height
+       pulses of 0.2 to 3 ns, row ``pd_runt``, planted fault
+       ``pd_pulse_core_on_seq``
+   * - E2
+     - The summing stage's top sources carried the tail current, so a fully
+       steered NMOS pair starved the output branch. The falling slew was
+       2.87 V/us at tt and 2.46 V/us at ss_cold.
+     - Serious
+     - Cascoded slew sources of 9 uA on a local bias line feed GN and Y1,
+       and the bottom mirror takes both back, so the class-AB currents stay
+       as they were (design note 1.35).
+     - ``settle_full`` bench at every corner, rows ``settling_full_rise``,
+       ``settling_full_fall``, ``slew_rise`` and ``slew_fall``
+   * - E3
+     - At ss_cold 30 mismatch samples put the BIASOK supply threshold at
+       1.479 to 1.647 V, and a 3-sigma part near 1.68 V.
+     - Serious
+     - The stack resistor is removed, the stack devices are 1/7 and the
+       reference mirror uses regular-Vt 2/2 units. The sigma fell from 43 to
+       12 mV, centred at 1.49 V at ss_cold (design notes 1.32 to 1.34).
+     - ``biasok_threshold`` bench, 30 samples at ss_cold, rows
+       ``biasok_supply_spread`` (every sample) and ``biasok_supply_3sigma``
+   * - E4
+     - The model gave the pad a conductance to each rail, so its leakage was
+       zero at mid-supply and of the wrong sign near 0 V.
+     - Moderate
+     - clamp_n is a saturating sink and clamp_p a source of its own, each
+       fitted over 0 to 85 C from the model bench's sweeps of that clamp
+       (design note 1.36).
+     - ``model`` bench at every corner, row ``pad_current_model``
+   * - E5
+     - In power-down the bias block sank IBIAS to VSS, and the benches
+       returned the IBIAS source to ground, so its 10 uA showed in no supply
+       figure.
+     - Moderate
+     - A switch cuts the IBIAS pin from the reference diode in power-down,
+       so the macro takes about 20 pA from IBIAS then. The benches feed
+       IBIAS from VDD through a kit PMOS mirror (design note 1.37).
+     - ``pdcurrent`` and ``wake`` benches (``ibias_pd_nA`` and the supply
+       rows with IBIAS counted), rows ``pd_current`` at ff_hot,
+       ``idd_active`` at tt, and ``wake_time`` and ``wake_ready_error`` at
+       every corner
+

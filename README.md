@@ -18,9 +18,9 @@ supply of 1.7 to 1.95 V over 0 to 85 C.
                        pair_p ──┴─► summing ──► classab ──┬──► OUT ── 5 pF
                  INN ◄────────────────────────────────────┘
   IBIAS 10 uA ──► bias ──► tails, cascodes, class-AB bias
-  PD ──► pd_buf ─► bias, classab (off, OUT pulled low)    ◄── FASTCHG
+  PD ──► pd_buf ─► bias, classab (delayed; off, OUT pulled low) ◄── FASTCHG
                  bias ──► BIASOK (bias current and supply level)
-  CLK, PD (buffered), BIASOK ─► wake_seq ──► FASTCHG, READY
+  CLK, PD (buffered, fast), BIASOK ─► wake_seq ──► FASTCHG, READY
 ```
 
 Each clamp is a thick-oxide MOS whose channel length changes along its
@@ -30,10 +30,14 @@ to its rail through about 9 kohm of res_high_po, so a full pad edge coupled
 through the drain overlap lifts it by 188 mV at most at the sign-off corners
 and 221 mV at the crossings, well below the clamp's threshold.
 
-PD passes a Schmitt buffer before it reaches the analog power-down switches
-and the sequencer, so a runt either acts on both or on neither. While PD is
-high a regular-Vt header cuts the LVT output PMOS from VDD, because that
-device would otherwise leak about 0.7 uA at ff_hot.
+PD passes a Schmitt buffer with two outputs. The sequencer's reset takes
+the fast one, and the analog power-down switches take a second one that
+follows through an RC delay and a second Schmitt trigger, so any PD pulse
+drops READY before an analog switch conducts. While PD is high a
+regular-Vt header cuts the LVT output PMOS from VDD, because that device
+would otherwise leak about 0.7 uA at ff_hot, and a switch cuts IBIAS from
+its reference diode, so the macro takes no current from the chip's
+reference and that reference may be switched off.
 
 ## 1. Results
 
@@ -42,46 +46,47 @@ plots of the main curves, are in the datasheet, [doc/datasheet.rst](doc/datashee
 The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
-The figures come from one run of `signoff run signoff/gulpadbuffer.toml
---only faults` on the present tree on 2026-12-23, whose clean pass runs
-every row at every corner before the faults are planted. In it the drawn
+The figures come from one run of `signoff run signoff/gulpadbuffer.toml`
+on commit f479b10 (2026-12-23), called R1 in the datasheet. In it the drawn
 core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted
-by Magic and every other block as its schematic. The pending list
-(signoff/pending) says why each open row is open.
+by Magic and every other block as its schematic. IBIAS comes from VDD
+through a PMOS mirror of kit devices in the whole-circuit benches, so the
+supply currents count it. The pending list (signoff/pending) says why each
+open row is open.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |-----|-------|-------|--------|--------|--------|
 | pad_leakage (85 C) | at most 2 nA | 0.553 nA | ff_hot | met | extracted core |
 | pad_cap | at most 500 fF | 171.7 fF | ss_cold | met | extracted core |
 | gate_rise | at most 300 mV | 188.0 mV | ff_hot | met | extracted core |
-| settling (0.4 to 1.4 V) | at most 1000 ns | 446.7 ns | ss_cold | met | extracted core |
-| phase_margin (0 V to VDD) | at least 55 deg | 74.0 deg | ff_hot | met | extracted pairs |
-| startup | at most 10 mV | 0.46 mV | ff_hot | met | extracted core |
+| settling (0.4 to 1.4 V) | at most 1000 ns | 448.1 ns | ss_cold | met | extracted core |
+| phase_margin (0 V to VDD) | at least 55 deg | 73.6 deg | ff_hot | met | extracted pairs |
+| startup | at most 10 mV | 0.43 mV | ff_hot | met | extracted core |
 | wake_time | at most 2000 ns | 1100.9 ns | ss_cold | met | extracted core |
-| wake_ready_error | at most 0.1 % | 0.0134 % | ss_cold | met | extracted core |
-| idd_active | at most 250 uA | 107.7 uA | tt | met | extracted core |
-| frame_typical | at most 5 mV | 0.33 mV | tt | met | extracted core |
-| frame_corners | at most 5 mV | 1.62 mV | ff_hot | met | extracted core |
-| model_agreement | at most 20 % | 17.9 % | ff_hot | met | model against extracted core |
+| wake_ready_error | at most 0.1 % | 0.0122 % | ss_cold | met | extracted core |
+| idd_active (IBIAS counted) | at most 250 uA | 142.5 uA | tt | met | extracted core |
+| frame_typical | at most 5 mV | 0.34 mV | tt | met | extracted core |
+| frame_corners | at most 5 mV | 1.33 mV | ff_hot | met | extracted core |
+| model_agreement | at most 20 % | 13.5 % | ss_cold | met | model against extracted core |
 | logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist |
 | logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist |
 | flow_setup_slack | at least 0 ns | 12.94 ns | slow | met | routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.146 ns | fast | met | routed sequencer |
 | flow_violations | 0 | 0 | none | met | routed sequencer |
 | esd_channel_current (stretch) | at least 40 mA | 0.94 mA | ss_cold | missed | extracted core |
-| pd_current (stretch, CLK low) | at most 200 nA | 152.0 nA | ff_hot | met | extracted core |
-| offset_mean (stretch, 0.9 V, 30 samples) | none | -0.48 mV | tt | measured | extracted pairs |
-| offset_3sigma (stretch, 0.9 V, 30 samples) | none | -7.10 to 6.13 mV | tt | measured | extracted pairs |
+| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 159.6 nA | ff_hot | met | extracted core |
+| offset_mean (stretch, 0.9 V, 30 samples) | none | -0.59 mV | tt | measured | extracted pairs |
+| offset_3sigma (stretch, 0.9 V, 30 samples) | none | -8.02 to 6.85 mV | tt | measured | extracted pairs |
 
 Every binding row keeps at least 10 % margin at its worst corner. The
-tightest are the model's agreement (17.9 % against 20 %), the phase margin
-(74.0 deg against 55 deg) and the gate rise (188 mV against 300 mV). The
+tightest are the model's agreement (13.5 % against 20 %), the phase margin
+(73.6 deg against 55 deg) and the gate rise (188 mV against 300 mV). The
 rows of the project's own, the mismatch rows and the crossings are in the
 datasheet, sections 5 and 6. Of those, the pair_p input capacitance (84.1 fF
 against its 20 fF share of the pad budget) is out of reach after three
 recorded attempts and stays open.
 
-Four planted faults are caught in CI, each a patch in tests/faults applied
+Five planted faults are caught in CI, each a patch in tests/faults applied
 to a copy of the project:
 
 | Fault | Block | Caught by |
@@ -90,6 +95,7 @@ to a copy of the project:
 | miller_unit_length | classab | phase_margin |
 | miller_density | classab | bandwidth_nmos_pair and settling, with the model's figures moved |
 | ready_sync_clear | wake_seq | logic_bench |
+| pd_pulse_core_on_seq | pd_buf wiring | pd_runt |
 
 ![Drawn core cells, from left clamp_n, clamp_p, pair_n and pair_p](doc/core_layout.png)
 
