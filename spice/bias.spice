@@ -21,7 +21,7 @@ XMI4 FCB FASTCHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 * The pin is cut from the reference diode in power-down, so the macro takes
 * no current from the chip's reference then and that reference may be
 * switched off. The pin rises to the source's compliance meanwhile.
-XMIS IBIAS PDB IBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt, pA off with VDD across it; about 50 mV on at ss_cold
+XMIS IBIAS PDB IBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt, pA off with VDD across it
 
 * reference diode, four units
 XMR1 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit 5/1 at 2.5 uA, four take 10 uA
