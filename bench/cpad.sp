@@ -8,9 +8,11 @@ gulpadbuffer pad capacitance, buffer on
 
 .include ../spice/gpb_core.spice
 
+.param ibias=10u
+
 * supply and bias
 VDD      vdd    0      {vdd}
-IBIAS    0      ibias  10u
+IBIAS    0      ibias  {ibias}
 RBIAS    ibias  0      10meg
 
 * buffer on

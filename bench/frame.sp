@@ -9,6 +9,8 @@ whole-circuit frame: wake, then track a staircase
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
+.param ibias=10u
+
 .param trel=0.2u tstair=2.4u dwell=0.8u rail=1u
 .param t1={tstair} t2={t1+dwell} t3={t2+dwell} t4={t3+dwell} t5={t4+dwell}
 .param t6={t5+dwell} t7={t6+dwell} t8={t7+dwell} t9={t8+dwell} t10={t9+rail} tend={t10+rail}
@@ -16,8 +18,7 @@ whole-circuit frame: wake, then track a staircase
 
 * supply and bias
 VDD    vdd 0 {vdd}
-XIBIAS ibias vdd ibias_source
-
+XIBIAS ibias vdd ibias_source ibias={ibias}
 * power-down release and 50 MHz clock, through 50 ohm
 VPD    pd_in 0 pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)
 RPD    pd_in pd 50

@@ -5,11 +5,13 @@ gulpadbuffer clamp gate coupling on pad edges
 
 .include ../spice/gpb_core.spice
 
+.param ibias=10u
+
 .csparam supply={vdd}
 
 * supply and bias
 VDD      vdd    0      {vdd}
-IBIAS    0      ibias  10u
+IBIAS    0      ibias  {ibias}
 RBIAS    ibias  0      10meg
 
 * buffer on

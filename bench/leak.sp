@@ -8,6 +8,8 @@ gulpadbuffer pad leakage, buffer on and off
 .include ../spice/gpb_core.spice
 .include ibias_source.spice
 
+.param ibias=10u
+
 * supply
 VDD      vdd    0      {vdd}
 
@@ -18,7 +20,7 @@ VPADON   sweep  padon  0
 VPADOFF  sweep  padoff 0
 
 * buffer on
-XIBON    ibon   vdd    ibias_source
+XIBON    ibon   vdd    ibias_source ibias={ibias}
 VPDON    pdson  0      0
 RPDON    pdson  pdon   50
 VFCON    fcson  0      0
@@ -27,7 +29,7 @@ CLON     outon  0      5p
 xon  padon  outon  ibon  pdon  fcon  biasokon  vdd 0 gpb_core
 
 * buffer off, fast charge held as in reset
-XIBOFF   iboff  vdd    ibias_source
+XIBOFF   iboff  vdd    ibias_source ibias={ibias}
 VPDOFF   pdsoff 0      {vdd}
 RPDOFF   pdsoff pdoff  50
 VFCOFF   fcsoff 0      {vdd}

@@ -5,11 +5,13 @@ buffer offset over the input range
 
 .include ../spice/buffer.spice
 
+.param ibias=10u
+
 .csparam supply={vdd}
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
+IBIAS  0 ibias {ibias}
 RBIAS  ibias 0 10meg
 VPD    pd 0 0
 VFC    fc 0 0

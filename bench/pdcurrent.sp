@@ -8,6 +8,8 @@ powered-down supply current
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
+.param ibias=10u
+
 .param tend=2u edge=1n
 
 * separate supplies so each current is read on its own
@@ -15,9 +17,9 @@ VDDQ   vddq 0 {vdd}
 VDDC   vddc 0 {vdd}
 
 * IBIAS from each VDD through an ammeter, so each supply figure counts it
-XIBIASQ ibias_srcq vddq ibias_source
+XIBIASQ ibias_srcq vddq ibias_source ibias={ibias}
 VIBQ    ibias_srcq ibiasq 0
-XIBIASC ibias_srcc vddc ibias_source
+XIBIASC ibias_srcc vddc ibias_source ibias={ibias}
 VIBC    ibias_srcc ibiasc 0
 
 * PD high through 50 ohm, clock held low or running at 50 MHz

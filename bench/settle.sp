@@ -5,9 +5,11 @@ settling of a 1 V step into 5 pF
 
 .include ../spice/gpb_core.spice
 
+.param ibias=10u
+
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
+IBIAS  0 ibias {ibias}
 RBIAS  ibias 0 10meg
 VPD    pd_in 0 0
 RPD    pd_in pd 50

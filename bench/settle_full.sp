@@ -5,11 +5,13 @@ settling of a full-range step into 5 pF
 
 .include ../spice/gpb_core.spice
 
+.param ibias=10u
+
 .param low=0.1 high={vdd-0.1}
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
+IBIAS  0 ibias {ibias}
 RBIAS  ibias 0 10meg
 VPD    pd_in 0 0
 RPD    pd_in pd 50

@@ -8,6 +8,8 @@ buffer loop stability over the input range
 
 .include ../spice/buffer.spice
 
+.param ibias=10u
+
 .param step=0.025
 .csparam supply={vdd}
 .csparam step={step}
@@ -15,7 +17,7 @@ buffer loop stability over the input range
 
 * supply and bias
 VDD    vdd 0 {vdd}
-IBIAS  0 ibias 10u
+IBIAS  0 ibias {ibias}
 RBIAS  ibias 0 10meg
 VPD    pd 0 0
 VFC    fc 0 0

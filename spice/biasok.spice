@@ -2,7 +2,7 @@
 *  biasok.spice    bias-valid detector with supply threshold
 * ============================================================================
 
-.subckt biasok VBN PD BIASOK VDD VSS
+.subckt biasok VBP PD BIASOK VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Power-down inverter
@@ -32,13 +32,32 @@ XM7  REF_GATE PD_N    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 
 * ----------------------------------------------------------------------------
 *  Current comparator
 * ----------------------------------------------------------------------------
-* BIAS_LOW is pulled up by 1.5 times the reference and down by the copy of one
-* reference diode, so it falls once IBIAS exceeds about 4 uA of 10 uA.
+* BIAS_LOW is pulled up by 1.5 times the reference and down by XM13, whose
+* gate sits on SENSE. SENSE carries a 1:1 copy of the PMOS line into 96 kohm,
+* so XM13 wins once that copy exceeds one NMOS gate voltage over the
+* resistor, near 5 uA at the corners. The trip follows the NMOS threshold,
+* highest at ss_cold where the buffer is slowest, and the copy senses the
+* last line of the bias chain to charge, so the count starts only once the
+* tails carry their current.
+XMK1 SENSE_TOP VBP      VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit of the PMOS tails, four average their mismatch
+XMK2 SENSE_TOP VBP      VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+XMK3 SENSE_TOP VBP      VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+XMK4 SENSE_TOP VBP      VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+* The copy leaks about 30 nA at ff_hot while PD holds VBP at VDD, so a
+* transmission gate opens its drain in power-down.
+XMKP SENSE_TOP PD   SENSE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt, low leakage
+XMKN SENSE_TOP PD_N SENSE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the low end of SENSE
+* SENSE_TOP floats to VDD in power-down, and on release the gate would dump
+* its charge into SENSE. XC2 holds that step near 0.1 V, so XM13 stays off
+* while the reference that pulls BIAS_LOW up is still starting.
+XC2  SENSE    VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ about 0.5 pF, 48 ns with 96 kohm
+XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ 96 kohm in two segments
+XRS2 SENSE_1  VSS      VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ segment
 XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three units, 1.5 times the reference
 XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
 XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
-XM12 BIAS_LOW PD_N     COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch, copy source stays at VSS
-XM13 COPY     VBN      VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ same device as each reference diode
+XM12 BIAS_LOW PD_N     COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch
+XM13 COPY     SENSE    VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ trip device
 XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
 
 * ----------------------------------------------------------------------------

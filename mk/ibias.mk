@@ -1,0 +1,43 @@
+# ============================================================================
+#  ibias.mk    benches at the ends of the IBIAS range
+# ============================================================================
+# Outside CI. `make ibias` runs the benches of the specification's rows at
+# 8 and 12 uA at every sign-off corner, on their nominal samples, and the
+# wake bench over steady currents from 0 to 20 uA, each also with a 2 us
+# reference ramp to it, and over shorter ramps to 10 uA.
+# The summary lists every figure that signoff printed, failures too, and
+# bench misses do not stop the target.
+
+IBIAS_CONFIG   := signoff/gulpadbuffer.toml
+IBIAS_DIR      := build/ibias
+IBIAS_BENCHES  ?= leak cpad gaterise settle settle_full stability startup wake frame offset pdcurrent
+IBIAS_CORNERS  ?= tt,ss_cold,ff_hot
+IBIAS_LEVELS   ?= 8u,12u
+IBIAS_STEADY   ?= 0,3u,4u,5u,6u,8u,12u,20u
+IBIAS_RAMPS    ?= 0.5u,1u,1.5u
+IBIAS_JOBS     ?= 6
+
+.PHONY: ibias
+ibias: all
+	@mkdir -p $(IBIAS_DIR)
+	@for bench in $(IBIAS_BENCHES); do \
+	  echo "== $$bench at $(IBIAS_LEVELS)"; \
+	  start=$$(date +%s); \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(IBIAS_CONFIG) $$bench --corner $(IBIAS_CORNERS) --samples 0 \
+	    --at ibias=$(IBIAS_LEVELS) --out $(IBIAS_DIR)/$$bench -j $(IBIAS_JOBS) > $(IBIAS_DIR)/$$bench.log 2>&1; \
+	  status=$$?; \
+	  echo "exit $$status, $$(( $$(date +%s) - start )) s wall, -j $(IBIAS_JOBS)" > $(IBIAS_DIR)/$$bench.status; \
+	  cat $(IBIAS_DIR)/$$bench.status; \
+	done
+	@for sweep in steady:ibias=$(IBIAS_STEADY) ramp:iramp=$(IBIAS_RAMPS); do \
+	  name=wake_$${sweep%%:*}; \
+	  echo "== wake, $${sweep#*:}"; \
+	  start=$$(date +%s); \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(IBIAS_CONFIG) wake --corner $(IBIAS_CORNERS) --samples 0 \
+	    --at $${sweep#*:} --out $(IBIAS_DIR)/$$name -j $(IBIAS_JOBS) > $(IBIAS_DIR)/$$name.log 2>&1; \
+	  status=$$?; \
+	  echo "exit $$status, $$(( $$(date +%s) - start )) s wall, -j $(IBIAS_JOBS)" > $(IBIAS_DIR)/$$name.status; \
+	  cat $(IBIAS_DIR)/$$name.status; \
+	done
+	$(PYTHON) scripts/crossings_summary.py $(IBIAS_DIR) $(IBIAS_BENCHES) wake_steady wake_ramp > $(IBIAS_DIR)/summary.txt
+	@echo "summary in $(IBIAS_DIR)/summary.txt"
