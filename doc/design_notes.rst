@@ -434,3 +434,62 @@ the zero only above 1.15 V. The model bench now fits the level from which
 every fit shows the zero (``vonz``), and the zero and the NMOS second pole
 act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
 ff_hot (model bench).
+
+1.39 READY with IBIAS low or late
+---------------------------------
+
+BIASOK compared one unit copy of the reference diode with 1.5 times a
+(VDD - Vsg) / R reference and tripped at 3.09, 4.06 and 5.77 uA at
+ss_cold, tt and ff_hot (``biasok_current`` bench). READY then followed by a
+fixed count, while the bias lines charge their 2 pF filters at a rate set
+by IBIAS. At ss_cold the wake bench gave a READY error of 0.064 % at 8 uA,
+0.55 % at 7 uA, 1.06 % at 6 uA and 6.7 % at 4 uA. The output settled
+1103 ns after the release at 8 uA and 2046 ns at 4 uA, and most of that
+time was the PMOS line still charging when FASTCHG fell.
+
+The trip now senses the last line of the bias chain, through four unit
+copies of the PMOS line (XMK1 to XMK4) into 96 kohm, and compares the
+voltage on that resistor with one NMOS gate voltage (XM13). The count then
+starts only when the tails carry their current, and the trip follows the
+NMOS threshold, so it is highest at ss_cold, where the buffer is slowest.
+A single copy into 340 kohm gave 5.43, 5.63 and 5.05 uA but a sigma of
+0.48 uA at ss_cold over 30 samples, because the copy works in weak
+inversion. Four copies bring the sigma to 0.24 uA. The resistor corner
+moves the trip most, so its value was set for the crossing with low
+resistors at ss and 0 C, where 30 samples lie between 5.97 and 7.39 uA
+against the range floor of 8 uA. The lowest crossing is ff, 85 C, with high
+resistors, at 2.72 to 3.33 uA (``biasok_current`` bench with 30 samples at
+those crossings of crossings/crossings.toml, schematic).
+
+With the new trip, the sign-off run of the ``wake``, ``wake_trip`` and
+``biasok_current`` benches gives these figures (schematic, drawn core
+extracted). The trip lies between 3.89 and 5.36 uA over 30 samples at each
+corner. At 8 uA, wake_time is 1320.6, 1440.9 and 1200.5 ns at tt, ss_cold
+and ff_hot. With IBIAS held 3 % above each corner's trip, READY rises with
+OUT within 0.0002 % and the band was entered 392 ns before READY at
+ss_cold. A reference that ramps from 0 to 10 uA over 2 us from the release
+leaves 0.053 % at ff_hot. The copies add 10 uA to the active current, which
+is 153.2 uA at tt. A transmission gate on the copies' drain keeps their
+leakage out of the powered-down current (159.6 nA at ff_hot, 192.8 nA
+without it).
+
+The count covers the settling down to the trip because BIASOK waits for the
+line. Below the trip the line arrives late and OUT settles later still. From
+the 97 % point of the PMOS line to the last exit of the 0.1 % band took
+900 ns at 3.5 uA and 1275 ns at 2.5 uA at ss_cold, against the 920 to
+940 ns of the count, and 626 and 430 ns at 2.5 uA at tt and ff_hot. That
+sets the floor of the ``biasok_trip_spread`` row at 3.5 uA (wake bench
+at those currents with the line saved, schematic).
+
+1.40 BIASOK pulse at the PD release
+-----------------------------------
+
+With the copies' drain switched, the copies' drain node floats to VDD in
+power-down. At the release the switch dumped that charge into the sense
+resistor, which lifted SENSE to 0.26 V and let XM13 pull BIAS_LOW to
+0.69 V before the reference that pulls it up had started. At ff, 1.95 V,
+85 C with high resistors and IBIAS at 3.1 uA, BIASOK rose 44 ns after the
+release for about 40 ns, and the sequencer started a count on it
+(``wake_trip`` bench at that crossing). A 0.5 pF MIM capacitor (XC2) on
+SENSE holds the step near 0.1 V, and BIASOK then rises once, 922 ns after
+the release, at that crossing.
