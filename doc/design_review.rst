@@ -232,3 +232,37 @@ fix and the bench or row that covers it.
        ``idd_active`` at tt, and ``wake_time`` and ``wake_ready_error`` at
        every corner
 
+
+4. Review of the repairs E1 to E5
+=================================
+
+The repairs were read and probed with short runs outside CI: the wake bench
+with IBIAS low or ramping, a slow brown-out on gpb_core, sub-nanosecond PD
+pulses on pd_buf and wake_seq, and a clean-clone CI run. Each fault found is
+listed below with its fix and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_cold with IBIAS at 7 uA, READY rose with OUT 0.55 % from its
+       final value, and 6.7 % at 4 uA. BIASOK tripped near 3 uA and READY
+       followed by a fixed count, while the bias lines charge at a rate set
+       by IBIAS.
+     - Serious
+     - IBIAS has a range of 8 to 12 uA. BIASOK's current trip senses a copy
+       of the PMOS line, the last line of the bias chain to charge, against
+       one NMOS gate voltage over 96 kohm, so the count starts only once the
+       tails carry their current. The trip lies between 3.9 and 5.4 uA at
+       the sign-off corners over mismatch (design notes 1.39 and 1.40).
+     - ``wake`` bench at 8 and 12 uA and with a 2 us reference ramp, rows
+       ``wake_time_ibias_range``, ``wake_ready_error_ibias_range`` and
+       ``wake_ready_error_ibias_ramp``; ``wake_trip`` bench, row
+       ``wake_ready_error_at_trip``; ``biasok_current`` bench, 30 samples at
+       every corner, row ``biasok_trip_spread``; ``make ibias`` record
