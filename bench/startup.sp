@@ -1,23 +1,24 @@
-start-up on supply ramps
+Start-up on a fast supply ramp and a slow one
 * ============================================================================
-*  startup.sp    supply ramps with PD low, pad at 0.9 V
+*  startup.sp    100 ns and 1 ms supply ramps, pad at 0.9 V
 * ============================================================================
-* Four transients run one after another on the same netlist, switched by
-* alterparam: the whole circuit on a 100 ns and a 10 us ramp with the clock
-* running, the same 10 us ramp with IBIAS missing, and gpb_core on a 1 ms
-* ramp with PD and FASTCHG held low by the bench. The circuit that is not in
-* use sits at 0 V with its clock stopped, so it adds no time steps.
+* Two transients run one after another on the same netlist, switched by
+* alterparam: the whole circuit on a 100 ns ramp with the clock running, and
+* gpb_core on a 1 ms ramp with PD and FASTCHG held low by the bench. The
+* circuit that is not in use sits at 0 V with its clock stopped, so it adds
+* no time steps. The 10 us ramps run in startup_medium.sp and
+* startup_nobias.sp, side by side with this deck.
 
 .include ../spice/gulpadbuffer.spice
 
 .param tstart=0.1u ramp=100n slow=1m
-.param whole=1 wholebias=10u core=0
+.param whole=1 core=0
 .param clockdelay={whole > 0.5 ? 0 : 2m}
 .param edge=1n
 
 * whole circuit, supply, bias, 50 MHz clock, PD low, pad at 0.9 V
 VDDW   vddw 0 pwl(0 0 {tstart} 0 {tstart+ramp} {vdd*whole})
-IBIASW 0 ibiasw {wholebias}
+IBIASW 0 ibiasw {10u*whole}
 RBIASW ibiasw 0 10meg
 VCLK   clk_in 0 pulse(0 {vdd*whole} {clockdelay} {edge} {edge} 9n 20n)
 RCLK   clk_in clkw 50
@@ -64,35 +65,6 @@ set invalid_fast = "$&fast_invalid_ns"
 set ready_fast = "$&fast_ready_ns"
 
 * ----------------------------------------------------------------------------
-*  10 us ramp, whole circuit
-* ----------------------------------------------------------------------------
-alterparam ramp=10u
-reset
-save v(vddw) v(padw) v(outw) v(readyw)
-tran 2n 13u
-meas tran medium_ready_at when v(readyw)=0.9 rise=1
-meas tran medium_out_end find v(outw) at=12.99u
-meas tran medium_pad_end find v(padw) at=12.99u
-let medium_invalid = (v(readyw) gt 0.5 * v(vddw)) * (v(vddw) gt 0.5) * (abs(v(outw) - medium_out_end) gt 0.001 * medium_out_end)
-meas tran medium_invalid_s integ medium_invalid from=0 to=12.99u
-let medium_error = abs(medium_out_end - medium_pad_end) * 1000
-let medium_invalid_ns = medium_invalid_s * 1e9
-let medium_ready_ns = medium_ready_at * 1e9
-set error_medium = "$&medium_error"
-set invalid_medium = "$&medium_invalid_ns"
-set ready_medium = "$&medium_ready_ns"
-
-* ----------------------------------------------------------------------------
-*  10 us ramp, IBIAS missing
-* ----------------------------------------------------------------------------
-alterparam wholebias=0
-reset
-save v(readyw)
-tran 2n 13u
-meas tran nobias_ready_max max v(readyw) from=0 to=13u
-set ready_nobias = "$&nobias_ready_max"
-
-* ----------------------------------------------------------------------------
 *  1 ms ramp, gpb_core
 * ----------------------------------------------------------------------------
 * The clock is stopped here, so a 1 us step limit is allowed. The supply
@@ -119,22 +91,15 @@ meas tran slow_biasok_supply find v(vddc) at=biasok_at
 *  Figures
 * ----------------------------------------------------------------------------
 let error_fast_mv = $error_fast
-let error_medium_mv = $error_medium
 let error_slow_mv = slow_error
 let error_mv = error_fast_mv
-if error_medium_mv gt error_mv
-  let error_mv = error_medium_mv
-end
 if error_slow_mv gt error_mv
   let error_mv = error_slow_mv
 end
 let ready_fast_ns = $ready_fast
-let ready_medium_ns = $ready_medium
-let ready_invalid_ns = $invalid_fast + $invalid_medium
+let ready_invalid_ns = $invalid_fast
 let biasok_invalid_ns = slow_invalid_ns
 let biasok_supply_v = slow_biasok_supply
-let ready_no_bias_v = $ready_nobias
-print error_fast_mv error_medium_mv error_slow_mv error_mv
-print ready_fast_ns ready_medium_ns ready_invalid_ns biasok_invalid_ns
-print biasok_supply_v ready_no_bias_v
+print error_fast_mv error_slow_mv error_mv
+print ready_fast_ns ready_invalid_ns biasok_invalid_ns biasok_supply_v
 .endc

@@ -434,3 +434,49 @@ the zero only above 1.15 V. The model bench now fits the level from which
 every fit shows the zero (``vonz``), and the zero and the NMOS second pole
 act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
 ff_hot (model bench).
+
+1.39 Startup bench length
+-------------------------
+
+The startup bench ran its four transients one after another and took 925,
+835 and 968 s at tt, ss_cold and ff_hot, the longest run of the sign-off.
+A copy of the deck that printed a time stamp around each transient gave
+the shares below (``signoff sim`` of the startup bench at the three corners
+side by side, drawn core extracted and the other blocks as schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Transient
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 ns ramp, whole circuit
+     - 182 s
+     - 147 s
+     - 187 s
+   * - 10 us ramp, whole circuit
+     - 414 s
+     - 322 s
+     - 441 s
+   * - 10 us ramp, IBIAS missing
+     - 317 s
+     - 354 s
+     - 328 s
+   * - 1 ms ramp, gpb_core
+     - 7 s
+     - 7 s
+     - 7 s
+
+No two of the whole-circuit ramps fit together under the longest one, so
+each 10 us ramp now has a deck of its own (``startup_medium`` and
+``startup_nobias``), and ``startup`` keeps the 100 ns and 1 ms ramps. The
+two new decks carry the whole circuit alone and run faster than their share
+of the old deck. The runs take 180, 170 and 180 s (``startup``), 255, 244
+and 272 s (``startup_medium``) and 251, 228 and 270 s (``startup_nobias``),
+from the same kind of run, so a corner costs 642 to 722 s of CPU in place
+of 835 to 968 s. Every figure is unchanged except the BIASOK supply on the
+1 ms ramp, which moved by 0.4 mV at most with the time steps. The machine
+was shared, and one bench at one corner varied by up to 30 % between runs.
+

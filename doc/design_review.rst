@@ -48,8 +48,8 @@ case that fails, its severity, the fix adopted and the bench that covers it.
      - Serious
      - BIASOK, a comparator on a mirrored copy of IBIAS, holds the sequencer in
        reset, so READY stays low without IBIAS.
-     - ``startup`` bench: ``ready_invalid_ns`` (held at 0) and
-       ``ready_no_bias_v``
+     - ``startup`` and ``startup_medium`` benches: ``ready_invalid_ns``
+       (held at 0), ``startup_nobias`` bench: ``ready_no_bias_v``
    * - R5
      - The sequencer draws about 14 uA with PD high and the clock running.
      - Minor
@@ -78,8 +78,8 @@ case that fails, its severity, the fix adopted and the bench that covers it.
        corners. The Miller capacitance was moved to the NMOS output gate, so
        that OUT holds its value while the supply is still rising.
      - ``startup`` bench: ``biasok_invalid_ns`` on the 1 ms gpb_core ramp,
-       ``ready_invalid_ns`` on the 100 ns and 10 us ramps, ``biasok_supply_v``
-       (at most 1.65 V)
+       ``ready_invalid_ns`` on the 100 ns ramp, ``biasok_supply_v`` (at most
+       1.65 V), and ``startup_medium``: ``ready_invalid_ns`` on the 10 us ramp
    * - F2
      - Phase margin and tracking are never checked within 0.3 V of a rail,
        where an output device leaves saturation.
