@@ -480,3 +480,50 @@ of 835 to 968 s. Every figure is unchanged except the BIASOK supply on the
 1 ms ramp, which moved by 0.4 mV at most with the time steps. The machine
 was shared, and one bench at one corner varied by up to 30 % between runs.
 
+1.40 Planted PD fault on the runt bench
+---------------------------------------
+
+The fault ``pd_pulse_core_on_seq`` reran the whole runt bench, which takes
+396, 369 and 426 s at tt, ss_cold and ff_hot (``signoff sim`` of the runt
+bench, drawn core extracted). It is now aimed at the ``pd_pulse`` bench,
+which gives the whole macro full-height PD pulses of 0.5 to 3 ns after
+READY. A first version kept the clock running and spaced the pulses by
+1.0 us, so that READY returned before each of them, and took 411 s at tt.
+The clock now stops after 72 cycles, once READY is high, and the pulses
+follow 0.3 us apart. A corner takes 73 to 90 s.
+
+The table below gives the largest move of OUT over the five pulses and the
+pulses that move it more than 0.1 % (``signoff sim`` of the pd_pulse bench
+at the three corners, drawn core extracted). With the fault, pulses of up
+to 2 ns at tt and ss_cold, and of up to 1 ns at ff_hot, leave READY high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Correct wiring, largest move of OUT
+     - 0.018 %
+     - 0.019 %
+     - 0.021 %
+   * - Core PD on PD_SEQ, largest move of OUT
+     - 10.05 %
+     - 7.32 %
+     - 20.40 %
+   * - Core PD on PD_SEQ, pulses over 0.1 %
+     - 2
+     - 2
+     - 3
+
+1.41 Runt bench left whole
+--------------------------
+
+The runt bench is now the longest run. Cut after the 1 ns pulse, it would
+give parts of 5.55 and 5.11 us, but the second part needs a wake-up of its
+own. The runt deck stopped at 1.5 us took 62, 67 and 75 s at tt, ss_cold
+and ff_hot (``signoff sim`` with ``--at tend=1.5u``, drawn core extracted),
+so a split would cost 3.4 minutes of CPU in every sign-off run. The bench
+stays whole.

@@ -95,7 +95,7 @@ to a copy of the project:
 | miller_unit_length | classab | phase_margin |
 | miller_density | classab | bandwidth_nmos_pair and settling, with the model's figures moved |
 | ready_sync_clear | wake_seq | logic_bench |
-| pd_pulse_core_on_seq | pd_buf wiring | pd_runt |
+| pd_pulse_core_on_seq | pd_buf wiring | pd_pulse_out |
 
 ![Drawn core cells, from left clamp_n, clamp_p, pair_n and pair_p](doc/core_layout.png)
 
