@@ -48,8 +48,8 @@ case that fails, its severity, the fix adopted and the bench that covers it.
      - Serious
      - BIASOK, a comparator on a mirrored copy of IBIAS, holds the sequencer in
        reset, so READY stays low without IBIAS.
-     - ``startup`` bench: ``ready_invalid_ns`` (held at 0) and
-       ``ready_no_bias_v``
+     - ``startup`` and ``startup_medium`` benches: ``ready_invalid_ns``
+       (held at 0), ``startup_nobias`` bench: ``ready_no_bias_v``
    * - R5
      - The sequencer draws about 14 uA with PD high and the clock running.
      - Minor
@@ -78,8 +78,8 @@ case that fails, its severity, the fix adopted and the bench that covers it.
        corners. The Miller capacitance was moved to the NMOS output gate, so
        that OUT holds its value while the supply is still rising.
      - ``startup`` bench: ``biasok_invalid_ns`` on the 1 ms gpb_core ramp,
-       ``ready_invalid_ns`` on the 100 ns and 10 us ramps, ``biasok_supply_v``
-       (at most 1.65 V)
+       ``ready_invalid_ns`` on the 100 ns ramp, ``biasok_supply_v`` (at most
+       1.65 V), and ``startup_medium``: ``ready_invalid_ns`` on the 10 us ramp
    * - F2
      - Phase margin and tracking are never checked within 0.3 V of a rail,
        where an output device leaves saturation.
@@ -190,8 +190,8 @@ fix and the bench or row that covers it.
        of 0.5 ns, and the analog switches need 5 ns or more (design notes
        1.29 to 1.31).
      - ``runt`` bench at every corner, with 10 ns runts and full-height
-       pulses of 0.2 to 3 ns, row ``pd_runt``, planted fault
-       ``pd_pulse_core_on_seq``
+       pulses of 0.2 to 3 ns, row ``pd_runt``. ``pd_pulse`` bench, row
+       ``pd_pulse_out``, planted fault ``pd_pulse_core_on_seq``
    * - E2
      - The summing stage's top sources carried the tail current, so a fully
        steered NMOS pair starved the output branch. The falling slew was
