@@ -11,7 +11,7 @@ wake-up with IBIAS just above the BIASOK trip
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
-.param trel=0.2u tend=3.6u edge=1n
+.param trel=0.2u tend=3.0u edge=1n
 .param ibias=12u iramp=60u istart=1u search=1
 .param tsearch={istart+iramp}
 

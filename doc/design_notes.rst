@@ -478,7 +478,7 @@ line. Below the trip the line arrives late and OUT settles later still. From
 the 97 % point of the PMOS line to the last exit of the 0.1 % band took
 900 ns at 3.5 uA and 1275 ns at 2.5 uA at ss_cold, against the 920 to
 940 ns of the count, and 626 and 430 ns at 2.5 uA at tt and ff_hot. That
-sets the floor of the ``biasok_trip_spread`` row at 3.5 uA (wake bench
+sets the ``biasok_trip_floor`` row at 3.5 uA (wake bench
 at those currents with the line saved, schematic).
 
 1.40 BIASOK pulse at the PD release

@@ -264,5 +264,6 @@ listed below with its fix and the bench or row that covers it.
      - ``wake`` bench at 8 and 12 uA and with a 2 us reference ramp, rows
        ``wake_time_ibias_range``, ``wake_ready_error_ibias_range`` and
        ``wake_ready_error_ibias_ramp``; ``wake_trip`` bench, row
-       ``wake_ready_error_at_trip``; ``biasok_current`` bench, 30 samples at
-       every corner, row ``biasok_trip_spread``; ``make ibias`` record
+       ``wake_ready_error_at_trip``; ``biasok_current`` bench with 30
+       samples, rows ``biasok_trip_spread`` at ss_cold and
+       ``biasok_trip_floor`` at ff_hot; ``make ibias`` record
