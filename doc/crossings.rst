@@ -8,12 +8,15 @@ gulpadbuffer results at crossings
 The sign-off corners (tt, ss_cold, ff_hot) take process, supply and
 temperature together. The crossings below take them apart, as the
 specification's ranges allow, and pair the passives against the devices.
-Each block's shortest bench ran once at every crossing on the tree of
-2026-12-23 with ``make crossings CROSSINGS_JOBS=6``, which runs ``signoff sim
+Each block's shortest bench ran once at every crossing on commit a7c5300
+with ``make crossings CROSSINGS_JOBS=3``, which runs ``signoff sim
 crossings/crossings.toml`` and collects every printed figure in
 build/crossings/summary.txt. The four drawn core cells (clamp_n, clamp_p,
 pair_n, pair_p) were simulated as extracted and every other block as its
-schematic. The offset bench ran on its nominal sample only.
+schematic. The offset bench ran on its nominal sample only. The wake bench
+ran with IBIAS at 10 uA and, through its rows of the IBIAS range, at 8 and
+12 uA and with a reference that ramps from 0 to 10 uA over 2 us from the PD
+release.
 
 The crossings are defined in crossings/crossings.toml as follows.
 
@@ -71,12 +74,12 @@ The crossings are defined in crossings/crossings.toml as follows.
 
 Every bench ran to its end at every crossing, and every row of the
 specification and of the project was met. The worst figures were a pad
-leakage of 1.22 nA at sf_1v95_85 (kept in CI by signoff/leak_sf.toml), a
+leakage of 1.225 nA at sf_1v95_85 (kept in CI by signoff/leak_sf.toml), a
 gate rise of 220.9 mV at ff_1v95_85_rchigh, a rising settling time of
-418 ns at sf_1v70_0, a phase margin of 73.0 degrees at ff_1v70_85 and a
-wake time of 1100.9 ns at ss_1v70_85. No block was changed for a crossing.
-The leakage bench runs at 85 C at every crossing, because its row is taken
-at that temperature.
+420 ns at sf_1v70_0, a phase margin of 72.4 degrees at ff_1v70_85 and a
+wake time of 1320.7 ns at ss_1v95_0 and sf_1v70_0. No block was changed
+for a crossing. The leakage bench runs at 85 C at every crossing, because
+its row is taken at that temperature.
 
 The first table gives the pad and buffer benches (leak, cpad, gaterise,
 settle, stability).
@@ -100,8 +103,8 @@ settle, stability).
      - 177.6
      - 146.7
      - 366
-     - 459
-     - 78.2
+     - 288
+     - 77.8
      - 890
      - 9.70
    * - ss_1v95_0
@@ -110,8 +113,8 @@ settle, stability).
      - 199.5
      - 158.4
      - 317
-     - 472
-     - 80.7
+     - 303
+     - 80.4
      - 920
      - 9.50
    * - ff_1v70_85
@@ -119,9 +122,9 @@ settle, stability).
      - 164.2
      - 164.8
      - 134.8
-     - 243
-     - 341
-     - 73.0
+     - 242
+     - 183
+     - 72.4
      - 1130
      - 9.83
    * - ff_1v95_0
@@ -130,8 +133,8 @@ settle, stability).
      - 185.2
      - 147.3
      - 218
-     - 335
-     - 75.3
+     - 199
+     - 75.0
      - 1160
      - 9.91
    * - sf_1v70_0
@@ -139,19 +142,19 @@ settle, stability).
      - 171.9
      - 169.8
      - 131.6
-     - 418
-     - 399
-     - 75.9
+     - 420
+     - 230
+     - 75.5
      - 670
-     - 9.02
+     - 9.01
    * - sf_1v95_85
      - 1.225
      - 163.8
      - 194.9
      - 161.4
      - 276
-     - 378
-     - 75.8
+     - 219
+     - 75.5
      - 1160
      - 9.78
    * - fs_1v70_0
@@ -160,8 +163,8 @@ settle, stability).
      - 169.2
      - 136.9
      - 275
-     - 417
-     - 78.0
+     - 268
+     - 77.6
      - 900
      - 9.79
    * - fs_1v95_85
@@ -169,34 +172,34 @@ settle, stability).
      - 160.6
      - 198.2
      - 164.8
-     - 261
-     - 423
-     - 78.3
+     - 259
+     - 254
+     - 77.9
      - 1390
-     - 10.16
+     - 10.18
    * - ss_1v70_0_rclow
      - 0.138
      - 171.0
      - 145.0
      - 113.5
      - 356
-     - 368
-     - 74.4
+     - 223
+     - 73.9
      - 660
      - 8.96
    * - ff_1v95_85_rchigh
      - 0.553
      - 161.0
-     - 220.9
+     - 220.8
      - 187.7
-     - 289
-     - 441
-     - 79.7
+     - 288
+     - 265
+     - 79.4
      - 1390
      - 10.30
 
-The second table gives the whole-circuit wake bench and the nominal offset
-at the five input levels in mV.
+The second table gives the whole-circuit wake bench at 10 uA and the
+nominal offset at the five input levels in mV.
 
 .. list-table::
    :header-rows: 1
@@ -212,103 +215,200 @@ at the five input levels in mV.
      - 1.4 V
      - VDD-0.1
    * - ss_1v70_85
-     - 1100.9
-     - 0.0030
-     - 47
-     - 100.7
-     - -0.40
-     - -0.38
-     - -0.07
-     - -0.01
-     - 0.67
-   * - ss_1v95_0
-     - 1100.7
-     - 0.0034
-     - 47
-     - 111.5
-     - -0.14
-     - -0.16
-     - -0.05
-     - -0.06
-     - 0.40
-   * - ff_1v70_85
-     - 1080.6
-     - 0.0002
-     - 47
-     - 112.5
-     - -2.09
-     - -1.67
-     - -0.61
-     - -0.77
-     - -1.11
-   * - ff_1v95_0
-     - 1080.5
-     - 0.0000
-     - 47
-     - 119.5
-     - -0.37
-     - -0.39
-     - -0.13
-     - -0.16
-     - -0.28
-   * - sf_1v70_0
-     - 1080.7
-     - 0.0075
-     - 47
-     - 109.8
-     - -0.20
-     - -0.19
-     - -0.08
-     - -0.10
-     - -0.17
-   * - sf_1v95_85
-     - 1080.5
-     - 0.0008
-     - 47
-     - 115.2
-     - -0.25
-     - -0.17
-     - -0.07
-     - -0.09
-     - -0.00
-   * - fs_1v70_0
-     - 1100.7
+     - 1280.9
      - 0.0001
      - 47
-     - 105.2
+     - 145.0
+     - -0.33
+     - -0.34
+     - -0.07
+     - -0.07
+     - -0.16
+   * - ss_1v95_0
+     - 1320.7
+     - 0.0001
+     - 47
+     - 157.5
+     - -0.15
+     - -0.18
+     - -0.06
+     - -0.07
+     - -0.17
+   * - ff_1v70_85
+     - 1160.6
+     - 0.0001
+     - 47
+     - 159.5
+     - -1.76
+     - -1.48
+     - -0.58
      - -0.80
-     - -0.97
-     - -0.23
-     - -0.25
-     - -0.27
-   * - fs_1v95_85
-     - 1100.6
-     - 0.0006
+     - -1.44
+   * - ff_1v95_0
+     - 1200.4
+     - 0.0000
      - 47
-     - 129.5
-     - -1.69
-     - -2.49
-     - -0.21
+     - 169.3
+     - -0.39
+     - -0.41
+     - -0.15
+     - -0.18
      - -0.43
-     - -1.03
-   * - ss_1v70_0_rclow
-     - 1080.9
-     - 0.0009
+   * - sf_1v70_0
+     - 1320.7
+     - 0.0001
      - 47
-     - 94.5
+     - 132.4
+     - -0.24
      - -0.23
-     - -0.27
-     - -0.08
-     - 0.07
-     - 0.10
-   * - ff_1v95_85_rchigh
-     - 1100.5
-     - 0.0009
+     - -0.10
+     - -0.18
+     - -0.26
+   * - sf_1v95_85
+     - 1220.5
+     - 0.0000
      - 47
-     - 125.2
-     - -1.81
-     - -1.49
-     - -0.59
-     - -0.76
-     - -1.35
+     - 163.7
+     - -0.25
+     - -0.18
+     - -0.08
+     - -0.10
+     - -0.26
+   * - fs_1v70_0
+     - 1240.7
+     - 0.0000
+     - 47
+     - 150.5
+     - -0.72
+     - -0.90
+     - -0.22
+     - -0.29
+     - -0.50
+   * - fs_1v95_85
+     - 1180.5
+     - 0.0004
+     - 47
+     - 180.2
+     - -0.91
+     - -1.83
+     - -0.09
+     - -0.37
+     - -1.52
+   * - ss_1v70_0_rclow
+     - 1300.9
+     - 0.0000
+     - 47
+     - 136.6
+     - -0.26
+     - -0.31
+     - -0.09
+     - -0.13
+     - -0.22
+   * - ff_1v95_85_rchigh
+     - 1200.5
+     - 0.0004
+     - 47
+     - 176.0
+     - -1.47
+     - -1.29
+     - -0.54
+     - -0.75
+     - -1.74
 
+The third table gives the wake bench at both ends of the IBIAS range and
+with the 2 us reference ramp. The ramp row judges the READY error alone,
+which is at most 0.0808 % at ff_1v95_85_rchigh against 0.1 %. With the
+ramp READY came 2000.5 to 2440.9 ns after the release, over the 2000 ns of
+wake_time, which no row judges in that case (design note 1.45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wake, 8 uA (ns)
+     - Error, 8 uA (%)
+     - Wake, 12 uA (ns)
+     - Error, 12 uA (%)
+     - IDD, 12 uA (uA)
+     - Wake, ramp (ns)
+     - Error, ramp (%)
+   * - ss_1v70_85
+     - 1360.9
+     - 0.0001
+     - 1240.9
+     - 0.0001
+     - 167.8
+     - 2160.8
+     - 0.0352
+   * - ss_1v95_0
+     - 1400.7
+     - 0.0001
+     - 1260.7
+     - 0.0001
+     - 181.9
+     - 2200.7
+     - 0.0136
+   * - ff_1v70_85
+     - 1220.6
+     - 0.0001
+     - 1140.6
+     - 0.0001
+     - 184.4
+     - 2020.6
+     - 0.0587
+   * - ff_1v95_0
+     - 1260.4
+     - 0.0001
+     - 1160.4
+     - 0.0000
+     - 195.2
+     - 2100.4
+     - 0.0124
+   * - sf_1v70_0
+     - 1400.7
+     - 0.0001
+     - 1260.7
+     - 0.0001
+     - 153.7
+     - 2220.7
+     - 0.0115
+   * - sf_1v95_85
+     - 1280.5
+     - 0.0001
+     - 1180.5
+     - 0.0000
+     - 189.0
+     - 2060.5
+     - 0.0339
+   * - fs_1v70_0
+     - 1320.7
+     - 0.0000
+     - 1200.7
+     - 0.0001
+     - 174.0
+     - 2160.7
+     - 0.0187
+   * - fs_1v95_85
+     - 1240.6
+     - 0.0004
+     - 1140.6
+     - 0.0004
+     - 207.7
+     - 2020.6
+     - 0.0752
+   * - ss_1v70_0_rclow
+     - 1400.9
+     - 0.0001
+     - 1240.9
+     - 0.0001
+     - 158.1
+     - 2440.9
+     - 0.0014
+   * - ff_1v95_85_rchigh
+     - 1260.5
+     - 0.0004
+     - 1160.5
+     - 0.0005
+     - 202.7
+     - 2000.5
+     - 0.0808

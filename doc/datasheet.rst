@@ -572,11 +572,10 @@ sigma by 1 to 4 % over 200 samples. The BIASOK threshold, which had only
 -------------
 
 Each block's shortest bench ran once at ten crossings of process, supply,
-temperature and passives (``make crossings``, recorded in doc/crossings.rst),
-outside CI, with the drawn core extracted and the other blocks as
-schematics, before the repairs of design review section 3 (E1 to E5).
-Every row was met at every crossing. The worst figures are listed below.
-They have not been taken again on the present circuit.
+temperature and passives, outside CI (``make crossings`` on commit
+a7c5300, recorded in doc/crossings.rst). The drawn core was extracted and
+the other blocks simulated as schematics. Every row was met at every
+crossing. The worst figures of that record are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -595,23 +594,36 @@ They have not been taken again on the present circuit.
      - 220.9 mV
      - ff, 1.95 V, 85 C, high passives
    * - Settling, rising
-     - 418 ns
+     - 420 ns
      - sf, 1.7 V, 0 C
    * - Settling, falling
-     - 472 ns
+     - 303 ns
      - ss, 1.95 V, 0 C
    * - Phase margin
-     - 73.0 deg
+     - 72.4 deg
      - ff, 1.7 V, 85 C
    * - Wake-up
-     - 1100.9 ns
-     - ss, 1.7 V, 85 C
+     - 1320.7 ns
+     - ss, 1.95 V, 0 C and sf, 1.7 V, 0 C
+   * - Wake-up, IBIAS at 8 uA
+     - 1400.9 ns
+     - ss, 1.7 V, 0 C, low passives
    * - Output error when READY rises
-     - 0.0075 %
-     - sf, 1.7 V, 0 C
+     - 0.0004 %
+     - ff, 1.95 V, 85 C, high passives
+   * - Output error when READY rises, 2 us IBIAS ramp
+     - 0.0808 %
+     - ff, 1.95 V, 85 C, high passives
    * - Active supply current
-     - 129.5 uA
+     - 180.2 uA
      - fs, 1.95 V, 85 C
+   * - Active supply current, IBIAS at 12 uA
+     - 207.7 uA
+     - fs, 1.95 V, 85 C
+
+With the 2 us ramp of IBIAS, READY rose 2000.5 to 2440.9 ns after the
+release at the crossings. Only the output error is held to a limit in that
+case.
 
 7. Model
 ========
@@ -668,8 +680,11 @@ parameter. It also compares the model's DC pad current at 85 C with that of
 gpb_core, buffer on, with the pad at 0.1 V, 0.9 V and VDD minus 0.1 V. 85 C
 is one of the fit temperatures, so this checks the model's equations and
 the clamps-alone fit, and the same comparison at 70 C, outside the fit, is
-printed without a limit. The figures below were taken at each corner (``signoff sim
-signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
+printed without a limit. The figures below come from the model bench runs
+of ``make frames`` on commit a7c5300 (doc/model_frames.rst), one a corner.
+The transistor figures are those of the drawn core extracted with the other
+blocks as schematics, and the model figures those of the model card fitted
+in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -700,21 +715,21 @@ signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
      - 7.03 MHz, 0.525 V
      - 7.51 MHz, 1.225 V
    * - Slew rate, rising and falling
-     - 6.27, 5.70 V/us
-     - 5.02, 4.74 V/us
-     - 7.07, 6.73 V/us
+     - 6.26, 5.70 V/us
+     - 5.01, 4.74 V/us
+     - 7.08, 6.73 V/us
    * - Settling, rising step, transistors and model
-     - 280.7, 283.7 ns
-     - 448.1, 387.6 ns
-     - 223.9, 253.3 ns
+     - 280.8, 283.8 ns
+     - 448.3, 387.7 ns
+     - 224.0, 253.2 ns
    * - Settling, falling step, transistors and model
-     - 244.8, 234.1 ns
-     - 313.7, 318.7 ns
-     - 188.1, 211.1 ns
+     - 244.7, 234.1 ns
+     - 313.7, 318.6 ns
+     - 188.0, 211.1 ns
    * - settle_error_pct (the worse step, at most 20 %)
      - 4.3 %
      - 13.5 %
-     - 13.1 %
+     - 13.0 %
    * - Pad current error at 85 C, worst of three levels (at most 20 %)
      - 4.6 %
      - 4.9 %
@@ -724,18 +739,17 @@ signoff/gulpadbuffer.toml model``, the runs written by ``make frames``).
      - 6.7 %
      - 4.1 %
 
-The falling slew rate is now within 17 % of the rising one at every corner
+The falling slew rate is within 10 % of the rising one at every corner
 (design note 1.35). At ss_cold the model's rising step is 13.5 % fast, and
-at ff_hot both steps are slow by 11 to 13 %. FASTCHG and the bias start-up
+at ff_hot both steps are slow by 12 to 13 %. FASTCHG and the bias start-up
 are not modelled, so the model starts to slew as soon as PD falls.
 
 ``make frames`` runs the model, with each corner's parameters, over a train
 of frames that takes every step between the levels 0.1 V, 0.2 V and so on up
 to VDD minus 0.1 V, in both directions. doc/model_frames.rst records the
-command, the parameters and every result. The worst step is 1.60 to 0.10 V
-at ss_cold, which settles in 707.6 ns. Every step settled and none failed.
-That record was made with the model and circuit before the repairs of
-design review section 3, and has not been made again.
+command, the parameters and every result. In the run on commit a7c5300 the
+worst step on the model is 0.10 to 1.60 V at ss_cold, which settles in
+507.1 ns. Every step settled and none failed.
 
 8. Sequencer
 ============
@@ -877,26 +891,25 @@ gulpadbuffer) carry estimated wire loads.
 
 The plots below are written by ``make plots``, which runs the settle,
 stability, leak and frame benches with ``signoff sim`` into build/plots and
-draws them with scripts/plot_datasheet.py. They were made on 2026-12-23,
-with the drawn core extracted and the other blocks as schematics, before
-the repairs of design review section 3. The settling plot therefore shows
-the slower falling step of the earlier summing stage, and the frame plot
-the earlier wake-up. They have not been made again. Running ``make frame``, the main job, writes its own plot to
-build/frame_tt.png and leaves these files alone.
+draws them with scripts/plot_datasheet.py. They were made on commit
+a7c5300, with the drawn core extracted and the other blocks as schematics,
+and every figure quoted in this section comes from those runs. Running
+``make frame``, the main job, writes its own plot to build/frame_tt.png and
+leaves these files alone.
 
 The settling plot shows the 0.4 to 1.4 V step and back at each corner, with
-the error against the 0.1 % band below. The falling step is the slower one
-at every corner.
+the error against the 0.1 % band below. The rising step is the slower one
+at every corner, 448 ns against 314 ns at ss_cold.
 
 .. image:: settle_corners.png
    :alt: Settling of the 0.4 to 1.4 V step and back at tt, ss_cold and ff_hot
 
 The phase margin is taken at every input level from 0 V to VDD in 25 mV
-steps. The worst is 74.0 deg at 0.375 V at ff_hot, where the NMOS pair
+steps. The worst is 73.6 deg at 0.375 V at ff_hot, where the NMOS pair
 comes on. At 0 V the output stage is at its rail and the loop gain stays
 under 0 dB at ff_hot, so no margin exists there (marked with a cross). At tt
-and ss_cold the gain at 0 V only just reaches 0 dB, near 30 kHz, which gives
-the high margins at the left edge. The loop gain beside it is that of
+and ss_cold the gain at 0 V only just reaches 0 dB, at 34 and 43 kHz, which
+gives the high margins at the left edge. The loop gain beside it is that of
 ff_hot at four levels.
 
 .. image:: stability_levels.png
@@ -913,8 +926,9 @@ states give the same current, because the clamps carry it. The worst is
 The frame is the whole circuit at tt: power-down release, wake-up, then a
 staircase from 0.4 to 1.4 V and back and steps to 0.1 V and VDD minus
 0.1 V, with OUT compared with PAD at the end of every step. While the bias
-lines charge after the release, OUT overshoots to about 0.7 V with the pad
-at 0.4 V, and it has settled before READY rises.
+lines charge after the release, OUT overshoots to about 0.75 V with the
+pad at 0.4 V. It is back within 0.1 % 0.6 us after the release and READY
+rises 1.24 us after it.
 
 .. image:: frame_tt.png
    :alt: Whole-circuit frame at tt

@@ -585,3 +585,52 @@ own. The runt deck stopped at 1.5 us took 62, 67 and 75 s at tt, ss_cold
 and ff_hot (``signoff sim`` with ``--at tend=1.5u``, drawn core extracted),
 so a split would cost 3.4 minutes of CPU in every sign-off run. The bench
 stays whole.
+
+1.44 Slew rate at the low end of the IBIAS range
+------------------------------------------------
+
+At 8 uA and ss_cold the rising slew rate was 3.80 V/us and the falling
+slew rate 3.75 V/us, against at least 4 V/us for ``slew_rise`` and
+``slew_fall`` (``settle_full`` bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). At 12 uA they were
+5.49 and 5.67 V/us. The slew sources and tails are mirrored from IBIAS, so
+the rate follows it. The figures at 8 uA are 0.81 and 0.80 times the 4.67
+and 4.71 V/us at 10 uA of the datasheet's run R1 (commit f479b10). No
+circuit was changed. Both rows run at 10 uA in CI, so the miss at 8 uA
+shows only in doc/ibias_range.rst and stays open.
+
+1.45 Wake time with a slow reference ramp
+-----------------------------------------
+
+With a reference that ramps from 0 over 1.5 us from the PD release, READY
+came 2080.6 ns after the release at tt and 2220.9 ns at ss_cold with the
+ramp to 8 uA, and 2080.9 ns at ss_cold with the ramp to 10 uA, against the
+2000 ns of ``wake_time`` (wake bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). With the 2 us ramp it
+came at 2000.6 ns at tt with the ramp to 12 uA (``signoff sim`` of the wake
+bench at 12 uA, same tree), and at 2000.5 to 2440.9 ns at the ten
+crossings with the ramp to 10 uA (``make crossings``, same tree).
+
+BIASOK waits for the PMOS line, which follows the reference, and READY
+then follows BIASOK by a fixed count of 921 to 941 ns. In the three runs
+with the 1.5 us ramp that missed, BIASOK rose 1144 to 1286 ns after the
+release. The READY
+error stayed at 0.0213 % or less with the ramps of 0.5 to 1.5 us, and at
+0.0808 % or less with the 2 us ramp at the crossings. No circuit was
+changed. The wake_time rows take a steady IBIAS, and the ramp row judges
+the READY error alone.
+
+1.46 Wake bench print with no IBIAS
+-----------------------------------
+
+With IBIAS at 0 the wake bench printed no figure at tt and ss_cold (and at
+ss_cold with the 2 us ramp, which stays at zero), and signoff reported
+those runs as not measured (``make ibias`` on commit a7c5300). Without bias OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at
+ss_cold), so its error against that final value never falls inside 0.1 %
+and the ``settled_at`` measurement finds no crossing. The print line that
+carries ready_invalid_ns and ready_peak also names settled_ns, and fails
+with it. The measurements themselves stand in run.log, with a READY peak of
+0.014 mV and no invalid time at both corners. At ff_hot OUT drifts to
+0.39 V and the line printed. The bench was not changed. Printing
+ready_invalid_ns and ready_peak on a line of their own would keep them
+where OUT does not move.
