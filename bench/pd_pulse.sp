@@ -7,7 +7,7 @@ gulpadbuffer short full-height pulses on PD after the wake-up
 * READY must be high before the first pulse, or that pulse meets the macro
 * still waking and counts as a miss.
 *
-* The clock stops after 72 cycles (1.44 us), once READY is high at every
+* The clock stops after 90 cycles (1.8 us), once READY is high at every
 * corner, so that no pulse costs a second wake-up. The first pulse then
 * meets the macro tracking with READY high, and the later ones meet it with
 * the sequencer reset and FASTCHG high.
@@ -15,10 +15,10 @@ gulpadbuffer short full-height pulses on PD after the wake-up
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
-.param trel=0.2u edge=1n fast=0.1n quiet=0.3u cycles=72
+.param trel=0.2u edge=1n fast=0.1n quiet=0.3u cycles=90
 
 * pulse starts
-.param t_pulse0n5 = 1.5u
+.param t_pulse0n5 = 1.9u
 .param t_pulse0n7 = {t_pulse0n5+quiet}
 .param t_pulse1n  = {t_pulse0n7+quiet}
 .param t_pulse2n  = {t_pulse1n+quiet}

@@ -8,17 +8,17 @@ gulpadbuffer runts and short pulses on PD while tracking
 * every corner. The low runts and the 0.2 ns pulse reach neither path. The
 * 0.5 to 3 ns pulses reset the sequencer alone, and READY returns 0.94 us
 * later. The 10 ns runts from 1.25 V up power the analog blocks down as well,
-* and READY returns after 1.1 us.
+* and READY returns after 1.2 to 1.4 us.
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
 .param trel=0.2u edge=1n fast=0.1n width=10n
-.param quiet=0.35u reseq=1.0u rewake=1.3u window=0.3u
+.param quiet=0.35u reseq=1.0u rewake=1.7u window=0.3u
 .param level1=0.65 level2=1.0 level3=1.25 level4={vdd}
 
 * pulse starts
-.param t_runt065  = 1.5u
+.param t_runt065  = 1.9u
 .param t_runt100  = {t_runt065+quiet}
 .param t_pulse0n2 = {t_runt100+quiet}
 .param t_pulse0n5 = {t_pulse0n2+quiet}

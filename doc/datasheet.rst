@@ -51,8 +51,10 @@ follows through an RC delay of about 5 ns and a second Schmitt trigger, so
 any PD pulse drops READY before an analog switch conducts. While PD is high
 the mirrors are pulled to their off rails, a regular-Vt header cuts the
 output PMOS from VDD, OUT is pulled to VSS and IBIAS is cut from its
-reference diode. BIASOK rises once a mirrored copy of IBIAS exceeds about
-4 uA and the supply exceeds two NMOS gate voltages, 1.49 V at ss_cold.
+reference diode. BIASOK rises once a copy of the PMOS tail line, the last
+bias line to charge, carries more than about 5 uA and the supply exceeds
+two NMOS gate voltages, 1.49 V at ss_cold. The current trip follows the
+NMOS threshold, so it is highest at ss_cold, where the buffer is slowest.
 
 2. Pins
 =======
@@ -114,9 +116,9 @@ Every figure of this datasheet holds under the conditions below.
      - 27 C
      - 85 C
    * - IBIAS, PMOS current source from VDD
-     -
+     - 8 uA
      - 10 uA
-     -
+     - 12 uA
    * - CLK frequency
      -
      - 50 MHz
@@ -133,6 +135,13 @@ Every figure of this datasheet holds under the conditions below.
      -
      - 50 ohm, 1 ns edges
      -
+
+Every row of the specification holds with IBIAS anywhere from 8 to 12 uA
+(doc/ibias_range.rst). Outside that range READY still never rises while OUT
+is more than 0.1 % from its final value, for any steady IBIAS and for a
+reference that ramps up from the PD release over 2 us or less. Below the
+BIASOK trip READY stays low, and between the trip and 8 uA it rises only
+after OUT has settled, although the wake-up may then exceed 2 us.
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and
 ff_hot (ff, 1.95 V, 85 C), with the resistors and capacitors at their

@@ -481,6 +481,15 @@ the 97 % point of the PMOS line to the last exit of the 0.1 % band took
 sets the ``biasok_trip_floor`` row at 3.5 uA (wake bench
 at those currents with the line saved, schematic).
 
+BIASOK now rises 150 to 250 ns later than before at 10 uA, so READY comes
+1.16 to 1.36 us after the release. The runt and pd_pulse benches had their
+first pulse at 1.5 us, before READY at ss_cold, and the runt bench allowed
+1.3 us for a wake-up after a runt that powers the analog blocks down. Both
+benches now start their pulses at 1.9 us, and the runt bench allows 1.7 us
+for that wake-up. The model's BIASOK trip (``ibiasok``) is 4.7 uA, the tt
+figure of the ``biasok_current`` bench, and the model leaves out the wait
+for the PMOS line.
+
 1.40 BIASOK pulse at the PD release
 -----------------------------------
 
