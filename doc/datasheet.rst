@@ -153,16 +153,16 @@ typical, high and low values in that order. The pad leakage row is taken at
 
 PD is asynchronous. Raising it drops READY at once, turns every mirror and
 the output pair off and pulls OUT to VSS, so every wake-up starts from the
-same state. Falling PD starts the bias, and BIASOK rises once the bias
-current and the supply are valid. The sequencer leaves reset with BIASOK,
-passes the release through a two-stage synchroniser, releases FASTCHG 8
-counted cycles later and raises READY 45 counted cycles after the release.
-The diagram below shows one wake-up with the pad at 1.4 V and a 50 MHz
-clock.
+same state. Falling PD starts the bias, and BIASOK rises once the PMOS tail
+line carries its current and the supply is valid. The sequencer leaves
+reset with BIASOK, passes the release through a two-stage synchroniser,
+releases FASTCHG 8 counted cycles later and raises READY 45 counted cycles
+after the release. The diagram below shows one wake-up with the pad at
+1.4 V and a 50 MHz clock.
 
 ::
 
-                 0       ~160 ns      ~340 ns                ~1.09 us
+                 0       ~310 ns      ~500 ns                ~1.24 us
                  :          :            :                       :
      PD      ‾‾‾‾\__________:____________:_______________________:_____/‾‾‾
      BIASOK  ____:__________/‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾\___
@@ -171,9 +171,9 @@ clock.
      OUT     0 V :  slews to 1.4 V and settles on the filtered bias :  to 0 V
                  :          : 2 + 8 CLK  :   37 CLK              :
 
-The times below come from the ``wake`` bench of run R1 (section 5), on the
-whole circuit (drawn core extracted, the other blocks and
-the sequencer's kit cells as schematic). Each time counts from the PD
+The times below come from the ``wake`` bench of run R3 (section 5), on the
+whole circuit (drawn core extracted, the other blocks and the sequencer's
+kit cells as schematic), with IBIAS at 10 uA. Each time counts from the PD
 release.
 
 .. list-table::
@@ -185,37 +185,101 @@ release.
      - ss_cold
      - ff_hot
    * - BIASOK rises
-     - 146.1 ns
-     - 160.5 ns
-     - 134.6 ns
+     - 314.4 ns
+     - 420.7 ns
+     - 223.4 ns
    * - FASTCHG falls
-     - 340.5 ns
-     - 360.8 ns
-     - 320.4 ns
+     - 500.5 ns
+     - 620.8 ns
+     - 420.4 ns
+   * - OUT enters 0.1 % of its final value for good
+     - 512.5 ns
+     - 765.1 ns
+     - 367.0 ns
    * - READY rises (wake_time, at most 2000 ns)
-     - 1080.6 ns
-     - 1100.9 ns
-     - 1060.5 ns
+     - 1240.6 ns
+     - 1360.9 ns
+     - 1160.5 ns
    * - OUT error when READY rises (at most 0.1 %)
-     - 0.0004 %
-     - 0.0122 %
+     - 0.0000 %
+     - 0.0000 %
      - 0.0001 %
    * - CLK rising edges from BIASOK to READY
      - 47
      - 47
      - 47
    * - Supply current while counting, IBIAS counted
-     - 142.5 uA
-     - 135.8 uA
-     - 166.1 uA
+     - 153.2 uA
+     - 134.7 uA
+     - 178.1 uA
    * - Supply current while tracking, IBIAS counted
-     - 134.5 uA
-     - 117.8 uA
-     - 156.0 uA
+     - 144.9 uA
+     - 127.4 uA
+     - 167.8 uA
    * - IBIAS while powered down
      - 2 pA
      - 2 pA
      - 20 pA
+
+READY follows the bias whatever IBIAS does. The trip of BIASOK senses a
+copy of the PMOS tail line, which is the last line of the bias chain to
+charge, so the count starts only once the tails carry their current. Below
+the trip READY never rises. The table below gives the wake-up at the ends
+of the IBIAS range, with a reference that ramps from 0 to 10 uA over 2 us
+from the release, and with IBIAS held 3 % above the trip (``wake`` and
+``wake_trip`` benches), and the trip itself over 30 mismatch samples
+(``biasok_current`` bench), all from run R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - READY rises, IBIAS 8 uA (at most 2000 ns)
+     - 1320.6 ns
+     - 1440.9 ns
+     - 1200.5 ns
+   * - READY rises, IBIAS 12 uA (at most 2000 ns)
+     - 1200.6 ns
+     - 1300.9 ns
+     - 1120.5 ns
+   * - OUT error at READY, 8 and 12 uA (at most 0.1 %)
+     - 0.0000 %
+     - 0.0001 %
+     - 0.0001 %
+   * - OUT error at READY, 2 us reference ramp (at most 0.1 %)
+     - 0.0205 %
+     - 0.0160 %
+     - 0.0530 %
+   * - BIASOK trip, nominal sample
+     - 4.65 uA
+     - 4.84 uA
+     - 4.30 uA
+   * - READY rises, IBIAS 3 % above the trip
+     - 1680.6 ns
+     - 1880.9 ns
+     - 1520.5 ns
+   * - OUT error at READY, 3 % above the trip (at most 0.1 %)
+     - 0.0001 %
+     - 0.0002 %
+     - 0.0001 %
+   * - Time from OUT entering its 0.1 % band to READY, 3 % above the trip
+     - 765.6 ns
+     - 500.4 ns
+     - 820.2 ns
+   * - BIASOK trip over 30 samples (3.5 to 8 uA)
+     -
+     - at most 5.36 uA
+     - at least 3.89 uA
+
+The trip is highest at ss_cold and lowest at ff_hot, and the row at each
+of those corners bounds it over mismatch. The 8 uA floor of the range lies
+above every sample, so BIASOK always rises in the range, and 3.5 uA is the
+lowest current at which the count still covers the settling at ss_cold
+(design note 1.39).
 
 READY is never high while PD is high or BIASOK is low. After READY, PD
 runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 to 3 ns with
@@ -235,11 +299,17 @@ tables as follows.
 
    * - Run
      - Command and tree
-   * - R1
-     - ``signoff run signoff/gulpadbuffer.toml`` on commit f479b10
+   * - R3
+     - ``signoff run signoff/gulpadbuffer.toml`` on commit a7c5300
        (2026-12-23), which runs every row at every corner and then plants
        the faults. The flow rows read the reports of ``make flow`` on the
-       same tree.
+       same tree. The rows ``pd_runt`` and ``pd_pulse_out`` missed there
+       because their benches still started the pulses before the later
+       READY of the new BIASOK trip.
+   * - R3b
+     - ``signoff sim signoff/gulpadbuffer.toml runt pd_pulse`` at the three
+       corners on commit RTHREEB, whose benches start the pulses at 1.9 us
+       (design note 1.39), for those two rows.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -247,7 +317,7 @@ tables as follows.
        ran again on commit 28084f3 for its record files, with the same
        figure.
 
-In both runs the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were
+In every run the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were
 simulated as extracted by Magic, with capacitance only, and bias, biasok,
 summing, classab, pd_buf and the sequencer's kit cells as their schematics,
 at tt, ss_cold and ff_hot. In the whole-circuit benches IBIAS comes from VDD
@@ -269,115 +339,115 @@ its worst figure over the corners and where it was taken.
      - 0.553 nA
      - ff_hot
      - extracted core
-     - R1
+     - R3
    * - Pad capacitance, 0.6 to 1.2 V
      - at most 500 fF
      - 171.7 fF
      - ss_cold
      - extracted core
-     - R1
+     - R3
    * - Clamp gate rise, 0 to VDD step, 1 ns edge
      - at most 300 mV
      - 188.0 mV
      - ff_hot
      - extracted core
-     - R1
+     - R3
    * - Settling to 0.1 %, 0.4 to 1.4 V into 5 pF
      - at most 1000 ns
-     - 448.1 ns
+     - 448.3 ns
      - ss_cold
      - extracted core
-     - R1
+     - R3
    * - Phase margin into 5 pF, input 0 V to VDD
      - at least 55 deg
      - 73.6 deg at 0.375 V
      - ff_hot
      - extracted pairs
-     - R1
+     - R3
    * - Output error after every supply ramp
      - at most 10 mV
      - 0.43 mV
      - ff_hot
      - extracted core
-     - R1
+     - R3
    * - Wake-up, PD release to READY
      - at most 2000 ns
-     - 1100.9 ns
+     - 1360.9 ns
      - ss_cold
      - extracted core
-     - R1
+     - R3
    * - Output error when READY rises
      - at most 0.1 %
-     - 0.0122 %
-     - ss_cold
+     - 0.0001 %
+     - ff_hot
      - extracted core
-     - R1
+     - R3
    * - Active supply current, typical, IBIAS counted
      - at most 250 uA
-     - 142.5 uA
+     - 153.2 uA
      - tt
      - extracted core
-     - R1
+     - R3
    * - Whole circuit through a frame, typical
      - at most 5 mV
      - 0.34 mV
      - tt
      - extracted core
-     - R1
+     - R3
    * - Whole circuit through a frame, every corner
      - at most 5 mV
-     - 1.33 mV
+     - 1.34 mV
      - ff_hot
      - extracted core
-     - R1
+     - R3
    * - Model 0.1 % settling against the transistors
      - at most 20 %
      - 13.5 % (rising step)
      - ss_cold
      - model against extracted core
-     - R1
+     - R3
    * - Sequencer testbench, failed checks
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R1
+     - R3
    * - Outputs unknown after reset
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R1
+     - R3
    * - Setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 12.94 ns
      - slow
      - routed sequencer
-     - R1
+     - R3
    * - Hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.146 ns
      - fast
      - routed sequencer
-     - R1
+     - R3
    * - Routing violations
      - 0
      - 0
      - none
      - routed sequencer
-     - R1
+     - R3
    * - Peak clamp channel current, 100 V through 1.5 kohm (stretch)
      - at least 40 mA
      - 0.94 mA, missed
      - ss_cold
      - extracted core
-     - R1
+     - R3
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
      - 159.6 nA
      - ff_hot
      - extracted core
-     - R1
+     - R3
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
@@ -387,8 +457,9 @@ CLK running during power-down the supply current is 3.5 uA at ff_hot
 CLK.
 
 The project holds the design to the rows below as well. Those of
-signoff/gulpadbuffer.toml come from R1, and the five in configurations of
-their own from R2.
+signoff/gulpadbuffer.toml come from R3 (``pd_runt`` and ``pd_pulse_out``
+from R3b), and the five in configurations of their own from R2. The rows of
+the IBIAS range and the BIASOK trip are in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -429,10 +500,16 @@ their own from R2.
      - 4.71 V/us
      - ss_cold
      - extracted core
-   * - READY high while OUT is invalid, 100 ns and 10 us ramps
+   * - READY high while OUT is invalid, 100 ns ramp and 10 us ramp
+       (``startup`` and ``startup_medium`` benches)
      - 0 ns
      - 0 ns
      - every corner
+     - extracted core
+   * - Output error after the 10 us ramp (``startup_medium`` bench)
+     - at most 10 mV
+     - 0.43 mV
+     - ff_hot
      - extracted core
    * - BIASOK high while OUT is invalid, 1 ms ramp
      - 0 ns
@@ -441,17 +518,23 @@ their own from R2.
      - extracted core
    * - Supply at which BIASOK rises, 1 ms ramp
      - at most 1.65 V
-     - 1.494 V
+     - 1.493 V
      - ss_cold
      - extracted core
-   * - Highest READY with IBIAS missing
+   * - Highest READY with IBIAS missing (``startup_nobias`` bench)
      - at most 0.2 V
      - 0.052 V
      - ss_cold
      - extracted core
    * - PD runts and 0.2 to 3 ns pulses that leave READY high while OUT moves
      - 0
+     - RUNTB
+     - every corner
+     - extracted core
+   * - PD pulses of 0.5 to 3 ns that move OUT by more than 0.1 %
+       (``pd_pulse`` bench)
      - 0
+     - PULSEB
      - every corner
      - extracted core
    * - CLK edges from BIASOK to READY
@@ -518,7 +601,7 @@ whole pad capacitance stays at 172 fF against 500 fF.
 6.1 Mismatch
 ------------
 
-The mismatch rows use 30 fixed-seed samples each, from run R1. The offset is untrimmed and is given at five input levels at tt,
+The mismatch rows use 30 fixed-seed samples each, from run R3. The offset is untrimmed and is given at five input levels at tt,
 as the mean and the mean plus and minus 3 sigma.
 
 .. list-table::
@@ -552,15 +635,23 @@ as the mean and the mean plus and minus 3 sigma.
    * - Supply at which BIASOK rises
      - every sample at most 1.65 V
      - ss_cold
-     - 1.481 to 1.520 V
+     - 1.462 to 1.514 V
    * - Supply at which BIASOK rises
      - mean plus 3 sigma at most 1.65 V
      - ss_cold
-     - 1.495 V, 1.466 to 1.524 V
+     - 1.495 V, 1.453 to 1.537 V
+   * - IBIAS at which BIASOK rises
+     - every sample at most 8 uA
+     - ss_cold
+     - 4.27 to 5.36 uA, mean 4.86 uA
+   * - IBIAS at which BIASOK rises
+     - every sample at least 3.5 uA
+     - ff_hot
+     - 3.89 to 4.70 uA, mean 4.33 uA
    * - Quiescent supply current
      - sigma over mean at most 0.1
      - tt
-     - 0.059
+     - 0.056
    * - Range where both pairs conduct
      - every sample at least 250 mV
      - ss_cold
@@ -573,9 +664,11 @@ as the mean and the mean plus and minus 3 sigma.
 The offset near the rails is set by the summing stage's top sources and by
 the pair that conducts alone there (doc/offset.rst, sections 2 and 5). The
 slew sources added to the summing stage (design note 1.35) moved the offset
-sigma by 1 to 4 % over 200 samples. The BIASOK threshold, which had only
-3 mV of margin, now has a sigma of about 12 mV and a mean plus 3 sigma of
-1.524 V against 1.65 V (design note 1.32).
+sigma by 1 to 4 % over 200 samples. The BIASOK supply threshold, which had only
+3 mV of margin, now has a sigma of about 14 mV and a mean plus 3 sigma of
+1.537 V against 1.65 V (design notes 1.32 and 1.39). The current trip has a
+sigma of 0.24 uA at ss_cold, where it is highest, and lies 2.6 uA under
+the 8 uA floor of the IBIAS range in every sample.
 
 6.2 Crossings
 -------------
@@ -791,7 +884,7 @@ BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
 reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
 BIASOK from power-up and counts the outputs at X or Z after reset. Both run
 in Icarus through scripts/logic_bench.py, which is the ``logic`` bench. The
-figures below come from run R1 (section 5).
+figures below come from run R3 (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -822,7 +915,7 @@ Timing is taken at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners with a 20 ns clock and a 5 % early and late derate
 on cells and wires. PD and BIASOK are asynchronous, so their recovery is
 bounded by one period and their removal is not timed. The ``flow`` bench
-reads the figures below from the reports of ``make flow``, in run R1
+reads the figures below from the reports of ``make flow``, in run R3
 (section 5), for the routed netlist.
 
 .. list-table::

@@ -466,7 +466,7 @@ With the new trip, the sign-off run of the ``wake``, ``wake_trip`` and
 extracted). The trip lies between 3.89 and 5.36 uA over 30 samples at each
 corner. At 8 uA, wake_time is 1320.6, 1440.9 and 1200.5 ns at tt, ss_cold
 and ff_hot. With IBIAS held 3 % above each corner's trip, READY rises with
-OUT within 0.0002 % and the band was entered 392 ns before READY at
+OUT within 0.0002 % and the band was entered 500 ns before READY at
 ss_cold. A reference that ramps from 0 to 10 uA over 2 us from the release
 leaves 0.053 % at ff_hot. The copies add 10 uA to the active current, which
 is 153.2 uA at tt. A transmission gate on the copies' drain keeps their
