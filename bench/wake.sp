@@ -8,7 +8,7 @@ wake-up from power-down
 
 .param trel=0.2u edge=1n
 .param ibias=10u iramp=0
-.param tend={2.6u+iramp}
+.param tend={2.3u+0.6*iramp}
 
 * supply and bias
 VDD    vdd 0 {vdd}

@@ -47,26 +47,27 @@ The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
 The figures come from one run of `signoff run signoff/gulpadbuffer.toml`
-on commit f479b10 (2026-12-23), called R1 in the datasheet. In it the drawn
+on commit a7c5300 (2026-12-23), called R3 in the datasheet. In it the drawn
 core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted
 by Magic and every other block as its schematic. IBIAS comes from VDD
 through a PMOS mirror of kit devices in the whole-circuit benches, so the
-supply currents count it. The pending list (signoff/pending) says why each
-open row is open.
+supply currents count it. Every row holds with IBIAS from 8 to 12 uA, and
+READY stays valid outside that range (datasheet, section 4). The pending
+list (signoff/pending) says why each open row is open.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |-----|-------|-------|--------|--------|--------|
 | pad_leakage (85 C) | at most 2 nA | 0.553 nA | ff_hot | met | extracted core |
 | pad_cap | at most 500 fF | 171.7 fF | ss_cold | met | extracted core |
 | gate_rise | at most 300 mV | 188.0 mV | ff_hot | met | extracted core |
-| settling (0.4 to 1.4 V) | at most 1000 ns | 448.1 ns | ss_cold | met | extracted core |
+| settling (0.4 to 1.4 V) | at most 1000 ns | 448.3 ns | ss_cold | met | extracted core |
 | phase_margin (0 V to VDD) | at least 55 deg | 73.6 deg | ff_hot | met | extracted pairs |
 | startup | at most 10 mV | 0.43 mV | ff_hot | met | extracted core |
-| wake_time | at most 2000 ns | 1100.9 ns | ss_cold | met | extracted core |
-| wake_ready_error | at most 0.1 % | 0.0122 % | ss_cold | met | extracted core |
-| idd_active (IBIAS counted) | at most 250 uA | 142.5 uA | tt | met | extracted core |
+| wake_time | at most 2000 ns | 1360.9 ns | ss_cold | met | extracted core |
+| wake_ready_error | at most 0.1 % | 0.0001 % | ff_hot | met | extracted core |
+| idd_active (IBIAS counted) | at most 250 uA | 153.2 uA | tt | met | extracted core |
 | frame_typical | at most 5 mV | 0.34 mV | tt | met | extracted core |
-| frame_corners | at most 5 mV | 1.33 mV | ff_hot | met | extracted core |
+| frame_corners | at most 5 mV | 1.34 mV | ff_hot | met | extracted core |
 | model_agreement | at most 20 % | 13.5 % | ss_cold | met | model against extracted core |
 | logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist |
 | logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist |
