@@ -1,11 +1,12 @@
 * ============================================================================
 *  pd_buf.spice    power-down input Schmitt buffer, two paths
 * ============================================================================
-* The sequencer's reset takes PD_SEQ straight after the input Schmitt trigger.
-* The analog power-down switches and the output header take PD_INT, which
+* The sequencer's reset takes PD_SEQ from a latch that PD_N sets, so a PD
+* pulse gives either a whole reset of 1.5 ns or more or none at all. The
+* analog power-down switches and the output header take PD_INT, which
 * follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
 * must then last 5 ns at ff_hot, and 6 ns or more at tt and ss_cold, before
-* any analog switch conducts, while 0.5 ns already drops READY. The second
+* any analog switch conducts, while 0.35 ns already drops READY. The second
 * trigger is regenerative, so PD_INT never rests part way up.
 
 .subckt pd_buf PD PD_SEQ PD_INT VDD VSS
@@ -18,9 +19,34 @@ XMN1 LOWER PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29 
 XMN2 PD_N  PD    LOWER VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ stacked with XMN1
 XMN3 LOWER PD_N  VDD   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ feedback, sets the rising threshold
 
-* sequencer path
-XMP4 PD_SEQ PD_N VDD   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ about 15 fF: nor2b input, 10 fF wire, XRD end
-XMN4 PD_SEQ PD_N VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ off with VDD across it in power-down
+* sequencer path, pulse latch
+* A PD pulse of about 0.4 ns left PD_N part way down, and a PD_SEQ that
+* followed it reset some flops of the sequencer and not others. PD_N now sets
+* a NAND latch, which resolves within picoseconds either way. The latch clears
+* only once PD is low and DQ has risen, so its shortest pulse is set by DQ.
+XMP4  Q      PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, no set for pulses under 0.28 ns
+XMP10 Q      QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMN4  Q      PD_N   SET1   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMN10 SET1   QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMP11 QB     RST_N  VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMP12 QB     Q      VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMN11 QB     RST_N  RST1   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMN12 RST1   Q      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+
+* latch clear, once PD is low and DQ high
+XMP14 RST_N  PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMP15 RST_N  DQ     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMN14 RST_N  PD_N   RST2   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMN15 RST2   DQ     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+
+* shortest pulse, slow rise and fast fall of DQ
+XMP16 DQ     QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the shortest PD_SEQ pulse
+XMN16 DQ     QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCQ   DQ     VSS           sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                           $ about 10 fF
+
+* sequencer driver
+XMP13 PD_SEQ QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=3    l=0.5  ad=0.87  as=0.87  pd=6.58 ps=6.58  $ nor2b input, 10 fF wire, and XRD into an empty delay
+XMN13 PD_SEQ QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ off with VDD across it in power-down
 
 * analog path delay, 31 kohm and 160 fF
 * XMN9 empties the delay as soon as PD falls, so PD_INT releases 2 ns after
