@@ -594,3 +594,142 @@ own. The runt deck stopped at 1.5 us took 62, 67 and 75 s at tt, ss_cold
 and ff_hot (``signoff sim`` with ``--at tend=1.5u``, drawn core extracted),
 so a split would cost 3.4 minutes of CPU in every sign-off run. The bench
 stays whole.
+
+1.44 Slew rate at the low end of the IBIAS range
+------------------------------------------------
+
+At 8 uA and ss_cold the rising slew rate was 3.80 V/us and the falling
+slew rate 3.75 V/us, against at least 4 V/us for ``slew_rise`` and
+``slew_fall`` (``settle_full`` bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). At 12 uA they were
+5.49 and 5.67 V/us. The slew sources and tails are mirrored from IBIAS, so
+the rate follows it. The figures at 8 uA are 0.81 and 0.80 times the 4.67
+and 4.71 V/us at 10 uA of the datasheet's run R1 (commit f479b10). No
+circuit was changed. Both rows run at
+10 uA in CI, so the miss at 8 uA shows only in doc/ibias_range.rst and
+stays open.
+
+1.45 Wake time with a slow reference ramp
+-----------------------------------------
+
+With a reference that ramps from 0 over 1.5 us from the PD release, READY
+came 2080.6 ns after the release at tt and 2220.9 ns at ss_cold with the
+ramp to 8 uA, and 2080.9 ns at ss_cold with the ramp to 10 uA, against the
+2000 ns of ``wake_time`` (wake bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). With the 2 us ramp to
+12 uA at tt it came at 2000.6 ns (``signoff sim`` of the wake bench at
+12 uA, same tree). BIASOK waits for the PMOS line, which follows the
+reference, and READY then follows BIASOK by a fixed count of 921 to 941 ns.
+In the three runs that missed, BIASOK rose 1144 to 1286 ns after the
+release. The
+READY error stayed at 0.0213 % or less in every ramp run. No circuit was
+changed. The wake_time rows take a steady IBIAS, and the ramp row judges
+the READY error alone.
+
+1.46 Wake bench print with no IBIAS
+-----------------------------------
+
+With IBIAS at 0 the wake bench printed no figure at tt and ss_cold, and
+signoff reported those runs as not measured (``make ibias`` on commit
+a7c5300). Without bias OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at
+ss_cold), so its error against that final value never falls inside 0.1 %
+and the ``settled_at`` measurement finds no crossing. The print line that
+carries ready_invalid_ns and ready_peak also names settled_ns, and fails
+with it. The measurements themselves stand in run.log, with a READY peak of
+0.014 mV and no invalid time at both corners. At ff_hot OUT drifts to
+0.39 V and the line printed. The bench was not changed. Printing
+ready_invalid_ns and ready_peak on a line of their own would keep them
+where OUT does not move.
+
+1.47 Part of the sequencer reset by a sub-nanosecond PD pulse
+-------------------------------------------------------------
+
+A full-height PD pulse (0.1 ns edges) just wide enough to reach the
+sequencer left PD_SEQ part way up, so reset_n fell only to 0.35 to 0.7 V
+for 0.2 to 0.6 ns. Some flops of wake_seq took that as a reset and others
+did not. While counting, such a pulse set FASTCHG without restarting the
+count, and FASTCHG was still high when READY rose. After READY, it cleared
+READY but did not set FASTCHG, and at tt and ss_cold the synchroniser stayed
+released, so the counter ran again at once with its clock gate open, against
+the comment in wake_seq.sv. The ``pd_pulse_seq`` bench searches the width of such pulses
+after READY and while counting, in both halves of CLK, down to 1 ps, and
+counts the pulses that leave READY or FASTCHG off their count
+(``partial_reset_misses``, row ``pd_partial_reset``).
+
+PD_N now sets a latch of two NAND gates in pd_buf, and the latch drives
+PD_SEQ. The latch resolves within picoseconds either way. It clears itself
+only once PD is low and DQ, which rises slowly through a long PMOS, has
+reached the clear threshold, so every reset it gives lasts well over a
+nanosecond. The logic is unchanged. The following table gives the bench
+figures before and after the latch, from ``signoff sim
+signoff/gulpadbuffer.toml pd_pulse_seq --corner C`` on the schematic, on
+the tree of commit 3bf129b (before) and of commit a962534 (after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 24 12 12
+
+   * - Corner
+     - Widths that reset part, before
+     - Misses before
+     - Shortest width that resets, after
+     - Shortest reset after
+     - Misses after
+   * - tt
+     - 0.407 to 0.411 ns
+     - 6
+     - 0.292 ns
+     - 2.53 ns
+     - 0
+   * - ss_cold
+     - 0.471 to 0.476 ns
+     - 5
+     - 0.319 ns
+     - 3.93 ns
+     - 0
+   * - ff_hot
+     - 0.385 to 0.388 ns
+     - 6
+     - 0.283 ns
+     - 1.70 ns
+     - 0
+
+Before the latch the bench also counted 6, 5 and 6 pulses at tt, ss_cold
+and ff_hot that reset part of the flops, against none after. A sweep at
+0.5 ps steps across the new threshold at tt, in both halves of CLK, either
+left reset_n within 2 mV of VDD or took it to VSS for 2.5 ns, with no level
+between (pd_buf and wake_seq, schematic, outside CI). The latch still has
+a metastable point, but no step of that sweep found it. PD_SEQ now releases
+0.7 ns (ff_hot) to 1.2 ns (ss_cold) after a PD pulse of 4 ns or more falls,
+against 0.6 ns at ff_hot before, and still ahead of PD_INT (same scratch
+runs). The wake is unchanged (1080.6 ns and 47 edges at
+tt, 1100.9 ns and 47 edges at ss_cold, ``wake`` bench).
+
+1.48 Hold node whose trigger rested part way
+--------------------------------------------
+
+The first fix charged a hold node from PD_N, emptied it through a weak
+NMOS and fed it to a third Schmitt trigger. Over about 2 ps of pulse width
+at tt, that trigger's output fell only part way and recovered, and reset_n
+fell anywhere between VDD and VSS (sweep at 0.5 ps steps, pd_buf and
+wake_seq, schematic, outside CI). The hold node carried little more than
+the trigger's gates, so the gate-drain charge of the switching trigger
+pulled it back while it decayed, and the trigger was too slow against its
+load to regenerate first. A latch with weak keepers, tried next, rested at
+mid level for 1.2 ns. The NAND latch of note 1.47 holds its own state at
+full gate strength, so nothing pulls its input back while it decides.
+
+1.49 Pulses lost between time steps, and the cost of a cycle
+------------------------------------------------------------
+
+The pd_pulse_seq bench first moved the delay of its pulse source between
+stops. ngspice places breakpoints on a pulse source only as the source's
+own train runs, so such a pulse could fall between two time steps and
+vanish, and in one run at tt eight of 40 pulses never reached pd_buf. Two
+pulse sources now run every cycle at zero height, and a pulse is made by
+raising one of them, which costs about a third more time a cycle. Section 4
+of the plan puts the sequencer at 30 to 50 ms of CPU a clock cycle. With
+pd_buf at ``reltol=1e-4`` it takes about 1 s a cycle. The bench places
+each pulse as soon as the one before is decided, and still runs 2.4 to
+3.3 minutes a corner (3.4 to 5.8 us simulated), against about 2 minutes
+aimed at.

@@ -267,3 +267,17 @@ listed below with its fix and the bench or row that covers it.
        ``wake_ready_error_at_trip``; ``biasok_current`` bench with 30
        samples, rows ``biasok_trip_spread`` at ss_cold and
        ``biasok_trip_floor`` at ff_hot; ``make ibias`` record
+   * - G2
+     - At tt, full-height PD pulses of 0.407 to 0.411 ns took reset_n only
+       to 0.47 to 0.56 V and reset some flops of wake_seq and not others.
+       While counting, FASTCHG rose without the count restarting and was
+       still high when READY rose. After READY, the counter ran again with
+       the synchroniser still released. The windows at ss_cold and ff_hot
+       are 0.471 to 0.476 ns and 0.385 to 0.388 ns.
+     - Serious
+     - PD_N sets a self-clearing NAND latch in pd_buf that drives PD_SEQ,
+       so a PD pulse gives a whole reset of 1.7 ns or more or none
+       (design notes 1.47 to 1.49).
+     - ``pd_pulse_seq`` bench at every corner, row ``pd_partial_reset``
+       (6, 5 and 6 misses at tt, ss_cold and ff_hot before the fix, 0
+       after)

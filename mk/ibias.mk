@@ -1,21 +1,21 @@
 # ============================================================================
 #  ibias.mk    benches at the ends of the IBIAS range
 # ============================================================================
-# Outside CI. `make ibias` runs the benches of the specification's rows at
-# 8 and 12 uA at every sign-off corner, on their nominal samples, and the
-# wake bench over steady currents from 0 to 20 uA, each also with a 2 us
-# reference ramp to it, and over shorter ramps to 10 uA.
-# The summary lists every figure that signoff printed, failures too, and
-# bench misses do not stop the target.
+# Outside CI. The benches of the specification's rows run at both ends of
+# the IBIAS range at every sign-off corner, on their nominal samples. The
+# wake bench at 8 and 12 uA runs in CI through its own rows, so here it runs
+# only over steady currents outside the range, each also with a 2 us
+# reference ramp to it, and over shorter ramps to 10 uA. Bench misses do not
+# stop the target.
 
 IBIAS_CONFIG   := signoff/gulpadbuffer.toml
 IBIAS_DIR      := build/ibias
-IBIAS_BENCHES  ?= leak cpad gaterise settle settle_full stability startup startup_medium wake frame offset pdcurrent
+IBIAS_BENCHES  ?= leak cpad gaterise settle settle_full stability startup startup_medium frame offset pdcurrent
 IBIAS_CORNERS  ?= tt,ss_cold,ff_hot
 IBIAS_LEVELS   ?= 8u,12u
-IBIAS_STEADY   ?= 0,3u,4u,5u,6u,8u,12u,20u
+IBIAS_STEADY   ?= 0,3u,4u,5u,6u,20u
 IBIAS_RAMPS    ?= 0.5u,1u,1.5u
-IBIAS_JOBS     ?= 6
+IBIAS_JOBS     ?= 3
 
 .PHONY: ibias
 ibias: all

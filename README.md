@@ -128,6 +128,7 @@ targets run outside CI and write their records into doc/:
 | `make plots` | the datasheet's plots (settling, phase margin, leakage, frame) |
 | `make frames` | the model over every step of the input range, doc/model_frames.rst |
 | `make crossings` | the shortest benches at the crossings, recorded in doc/crossings.rst |
+| `make ibias` | the benches at 8 and 12 uA of IBIAS and the wake bench outside that range, recorded in doc/ibias_range.rst |
 | `make layout-png` | doc/core_layout.png from the built layout |
 
 ## 3. Sign-off
