@@ -308,8 +308,14 @@ tables as follows.
        READY of the new BIASOK trip.
    * - R3b
      - ``signoff sim signoff/gulpadbuffer.toml runt pd_pulse`` at the three
-       corners on commit RTHREEB, whose benches start the pulses at 1.9 us
+       corners on commit 226ac7c, whose benches start the pulses at 1.9 us
        (design note 1.39), for those two rows.
+   * - R5
+     - ``.ci/run`` on a clean clone of commit 7f909fe (2026-12-24), after
+       pd_buf took the latch that makes every reset of the sequencer whole
+       (design note 1.47), for the powered-down current. The latch's
+       minimum-length devices leak about 100 nA at ff_hot, so that stretch
+       row is missed and listed in signoff/pending. It read 159.6 nA in R3.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -444,10 +450,10 @@ its worst figure over the corners and where it was taken.
      - R3
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
-     - 159.6 nA
+     - 258.3 nA, missed
      - ff_hot
      - extracted core
-     - R3
+     - R5
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
@@ -528,13 +534,13 @@ the IBIAS range and the BIASOK trip are in section 4.
      - extracted core
    * - PD runts and 0.2 to 3 ns pulses that leave READY high while OUT moves
      - 0
-     - RUNTB
+     - 0
      - every corner
      - extracted core
    * - PD pulses of 0.5 to 3 ns that move OUT by more than 0.1 %
        (``pd_pulse`` bench)
      - 0
-     - PULSEB
+     - 0
      - every corner
      - extracted core
    * - CLK edges from BIASOK to READY
