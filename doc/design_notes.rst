@@ -466,7 +466,7 @@ With the new trip, the sign-off run of the ``wake``, ``wake_trip`` and
 extracted). The trip lies between 3.89 and 5.36 uA over 30 samples at each
 corner. At 8 uA, wake_time is 1320.6, 1440.9 and 1200.5 ns at tt, ss_cold
 and ff_hot. With IBIAS held 3 % above each corner's trip, READY rises with
-OUT within 0.0002 % and the band was entered 392 ns before READY at
+OUT within 0.0002 % and the band was entered 500 ns before READY at
 ss_cold. A reference that ramps from 0 to 10 uA over 2 us from the release
 leaves 0.053 % at ff_hot. The copies add 10 uA to the active current, which
 is 153.2 uA at tt. A transmission gate on the copies' drain keeps their
@@ -480,6 +480,15 @@ the 97 % point of the PMOS line to the last exit of the 0.1 % band took
 940 ns of the count, and 626 and 430 ns at 2.5 uA at tt and ff_hot. That
 sets the ``biasok_trip_floor`` row at 3.5 uA (wake bench
 at those currents with the line saved, schematic).
+
+BIASOK now rises 150 to 250 ns later than before at 10 uA, so READY comes
+1.16 to 1.36 us after the release. The runt and pd_pulse benches had their
+first pulse at 1.5 us, before READY at ss_cold, and the runt bench allowed
+1.3 us for a wake-up after a runt that powers the analog blocks down. Both
+benches now start their pulses at 1.9 us, and the runt bench allows 1.7 us
+for that wake-up. The model's BIASOK trip (``ibiasok``) is 4.7 uA, the tt
+figure of the ``biasok_current`` bench, and the model leaves out the wait
+for the PMOS line.
 
 1.40 BIASOK pulse at the PD release
 -----------------------------------
@@ -614,23 +623,116 @@ crossings with the ramp to 10 uA (``make crossings``, same tree).
 BIASOK waits for the PMOS line, which follows the reference, and READY
 then follows BIASOK by a fixed count of 921 to 941 ns. In the three runs
 with the 1.5 us ramp that missed, BIASOK rose 1144 to 1286 ns after the
-release. The READY
-error stayed at 0.0213 % or less with the ramps of 0.5 to 1.5 us, and at
-0.0808 % or less with the 2 us ramp at the crossings. No circuit was
-changed. The wake_time rows take a steady IBIAS, and the ramp row judges
-the READY error alone.
+release. The READY error stayed at 0.0213 % or less with the ramps of 0.5
+to 1.5 us, and at 0.0808 % or less with the 2 us ramp at the crossings. No
+circuit was changed. The wake_time rows take a steady IBIAS, and the ramp
+row judges the READY error alone.
 
 1.46 Wake bench print with no IBIAS
 -----------------------------------
 
 With IBIAS at 0 the wake bench printed no figure at tt and ss_cold (and at
 ss_cold with the 2 us ramp, which stays at zero), and signoff reported
-those runs as not measured (``make ibias`` on commit a7c5300). Without bias OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at
-ss_cold), so its error against that final value never falls inside 0.1 %
-and the ``settled_at`` measurement finds no crossing. The print line that
+those runs as not measured (``make ibias`` on commit a7c5300). Without bias
+OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at ss_cold), so its error
+against that final value never falls inside 0.1 % and the ``settled_at``
+measurement finds no crossing. The print line that
 carries ready_invalid_ns and ready_peak also names settled_ns, and fails
 with it. The measurements themselves stand in run.log, with a READY peak of
 0.014 mV and no invalid time at both corners. At ff_hot OUT drifts to
 0.39 V and the line printed. The bench was not changed. Printing
 ready_invalid_ns and ready_peak on a line of their own would keep them
 where OUT does not move.
+
+1.47 Part of the sequencer reset by a sub-nanosecond PD pulse
+-------------------------------------------------------------
+
+A full-height PD pulse (0.1 ns edges) just wide enough to reach the
+sequencer left PD_SEQ part way up, so reset_n fell only to 0.35 to 0.7 V
+for 0.2 to 0.6 ns. Some flops of wake_seq took that as a reset and others
+did not. While counting, such a pulse set FASTCHG without restarting the
+count, and FASTCHG was still high when READY rose. After READY, it cleared
+READY but did not set FASTCHG, and at tt and ss_cold the synchroniser stayed
+released, so the counter ran again at once with its clock gate open, against
+the comment in wake_seq.sv. The ``pd_pulse_seq`` bench searches the width of such pulses
+after READY and while counting, in both halves of CLK, down to 1 ps, and
+counts the pulses that leave READY or FASTCHG off their count
+(``partial_reset_misses``, row ``pd_partial_reset``).
+
+PD_N now sets a latch of two NAND gates in pd_buf, and the latch drives
+PD_SEQ. The latch resolves within picoseconds either way. It clears itself
+only once PD is low and DQ, which rises slowly through a long PMOS, has
+reached the clear threshold, so every reset it gives lasts well over a
+nanosecond. The logic is unchanged. The following table gives the bench
+figures before and after the latch, from ``signoff sim
+signoff/gulpadbuffer.toml pd_pulse_seq --corner C`` on the schematic, on
+the tree of commit 3bf129b (before) and of commit a962534 (after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 24 12 12
+
+   * - Corner
+     - Widths that reset part, before
+     - Misses before
+     - Shortest width that resets, after
+     - Shortest reset after
+     - Misses after
+   * - tt
+     - 0.407 to 0.411 ns
+     - 6
+     - 0.292 ns
+     - 2.53 ns
+     - 0
+   * - ss_cold
+     - 0.471 to 0.476 ns
+     - 5
+     - 0.319 ns
+     - 3.93 ns
+     - 0
+   * - ff_hot
+     - 0.385 to 0.388 ns
+     - 6
+     - 0.283 ns
+     - 1.70 ns
+     - 0
+
+Before the latch the bench also counted 6, 5 and 6 pulses at tt, ss_cold
+and ff_hot that reset part of the flops, against none after. A sweep at
+0.5 ps steps across the new threshold at tt, in both halves of CLK, either
+left reset_n within 2 mV of VDD or took it to VSS for 2.5 ns, with no level
+between (pd_buf and wake_seq, schematic, outside CI). The latch still has
+a metastable point, but no step of that sweep found it. PD_SEQ now releases
+0.7 ns (ff_hot) to 1.2 ns (ss_cold) after a PD pulse of 4 ns or more falls,
+against 0.6 ns at ff_hot before, and still ahead of PD_INT (same scratch
+runs). The wake is unchanged (1080.6 ns and 47 edges at
+tt, 1100.9 ns and 47 edges at ss_cold, ``wake`` bench).
+
+1.48 Hold node whose trigger rested part way
+--------------------------------------------
+
+The first fix charged a hold node from PD_N, emptied it through a weak
+NMOS and fed it to a third Schmitt trigger. Over about 2 ps of pulse width
+at tt, that trigger's output fell only part way and recovered, and reset_n
+fell anywhere between VDD and VSS (sweep at 0.5 ps steps, pd_buf and
+wake_seq, schematic, outside CI). The hold node carried little more than
+the trigger's gates, so the gate-drain charge of the switching trigger
+pulled it back while it decayed, and the trigger was too slow against its
+load to regenerate first. A latch with weak keepers, tried next, rested at
+mid level for 1.2 ns. The NAND latch of note 1.47 holds its own state at
+full gate strength, so nothing pulls its input back while it decides.
+
+1.49 Pulses lost between time steps, and the cost of a cycle
+------------------------------------------------------------
+
+The pd_pulse_seq bench first moved the delay of its pulse source between
+stops. ngspice places breakpoints on a pulse source only as the source's
+own train runs, so such a pulse could fall between two time steps and
+vanish, and in one run at tt eight of 40 pulses never reached pd_buf. Two
+pulse sources now run every cycle at zero height, and a pulse is made by
+raising one of them, which costs about a third more time a cycle. Section 4
+of the plan puts the sequencer at 30 to 50 ms of CPU a clock cycle. With
+pd_buf at ``reltol=1e-4`` it takes about 1 s a cycle. The bench places
+each pulse as soon as the one before is decided, and still runs 2.4 to
+3.3 minutes a corner (3.4 to 5.8 us simulated), against about 2 minutes
+aimed at.
