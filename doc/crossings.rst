@@ -16,7 +16,8 @@ pair_n, pair_p) were simulated as extracted and every other block as its
 schematic. The offset bench ran on its nominal sample only. The wake bench
 ran with IBIAS at 10 uA and, through its rows of the IBIAS range, at 8 and
 12 uA and with a reference that ramps from 0 to 10 uA over 2 us from the PD
-release.
+release. The PD latch in pd_buf (design note 1.47) came after that commit
+and is not in these runs.
 
 The crossings are defined in crossings/crossings.toml as follows.
 

@@ -681,7 +681,8 @@ the 8 uA floor of the IBIAS range in every sample.
 
 Each block's shortest bench ran once at ten crossings of process, supply,
 temperature and passives, outside CI (``make crossings`` on commit
-a7c5300, recorded in doc/crossings.rst). The drawn core was extracted and
+a7c5300, before the PD latch of design note 1.47, recorded in
+doc/crossings.rst). The drawn core was extracted and
 the other blocks simulated as schematics. Every row was met at every
 crossing. The worst figures of that record are listed below.
 
@@ -1000,8 +1001,9 @@ gulpadbuffer) carry estimated wire loads.
 The plots below are written by ``make plots``, which runs the settle,
 stability, leak and frame benches with ``signoff sim`` into build/plots and
 draws them with scripts/plot_datasheet.py. They were made on commit
-a7c5300, with the drawn core extracted and the other blocks as schematics,
-and every figure quoted in this section comes from those runs. Running
+a7c5300, before the PD latch of design note 1.47, with the drawn core
+extracted and the other blocks as schematics, and every figure quoted in
+this section comes from those runs. Running
 ``make frame``, the main job, writes its own plot to build/frame_tt.png and
 leaves these files alone.
 

@@ -21,7 +21,10 @@ Magic, and bias with biasok, summing, classab, pd_buf and the sequencer's
 kit cells as their schematics. IBIAS comes from VDD through the PMOS mirror
 of bench/ibias_source.spice. The active current at 12 uA comes from one more
 run on the same tree, ``signoff sim signoff/gulpadbuffer.toml wake --corner
-tt --samples 0 --at ibias=12u``, with the same netlists.
+tt --samples 0 --at ibias=12u``, with the same netlists. The PD latch in
+pd_buf (design note 1.47) and the shorter wake window came after that
+commit and are not in these runs, so the pd_current figures below predate
+the latch's leakage.
 
 2. Rows at 8 and 12 uA
 ======================
