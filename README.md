@@ -125,6 +125,13 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
+On the clean clone of commit 7f909fe (run R5, 2026-12-24), `.ci/run` took
+37.3 min wall and 160 min of CPU (user plus system, from `time`) on 8
+cores, while other simulations shared the machine. That is over the aim of
+20 min wall and 100 min of CPU. The runt, wake, frame and split startup
+benches carry most of it, because every time step evaluates the
+sequencer's kit cells.
+
 `make test` does the same on a machine that is already set up. One bench
 at one corner runs with `make sim BENCH=settle CORNER=ss_cold`. These
 targets run outside CI and write their records into doc/:
