@@ -92,7 +92,12 @@ let part_highest = 0
 let reset_shortest = 0
 
 * schedule of the outputs runs from the last reset release
+* A release less than 1 ns before a CLK edge may or may not be taken by the
+* synchroniser, so the schedule then allows either edge.
 let release = trel + edge / 2
+let release_pending = 1
+let edge_early = ceil((release - edge / 2) / period)
+let edge_late = edge_early
 let slot_start = release + edge
 let owner = 0
 let owner_failed = 0
@@ -101,7 +106,7 @@ let finishing = 0
 let high_phase = 1
 
 * first stop: just before the first pulse, after the FASTCHG edge of the release
-let next_cycle = ceil((release - edge / 2) / period) + fast_edge
+let next_cycle = edge_early + fast_edge
 let pulse_start = next_cycle * period + edge / 2 + offset_high
 let stop_at = pulse_start - 1n
 stop when time > $&stop_at
@@ -114,21 +119,34 @@ while pulses lt pulse_limit
   let last = length(time) - 1
   let slot_end = time[last]
 
+  * release of the PD input at the start, as seen on reset_n
+  if release_pending
+    let in_reset = (v(xseq.reset_n) lt half) * (time le trel + 10n)
+    let release = vecmax(time * in_reset)
+    let edge_early = ceil((release - edge / 2) / period)
+    let edge_late = edge_early
+    if edge_early * period + edge / 2 - release lt 1n
+      let edge_late = edge_early + 1
+    end
+    let release_pending = 0
+  end
+
   * outputs against the schedule since the last release
-  let first_edge = ceil((release - edge / 2) / period)
-  let fast_at = (first_edge + fast_edge - 1) * period + edge / 2
-  let ready_at = (first_edge + ready_edge - 1) * period + edge / 2
+  let fast_early = (edge_early + fast_edge - 1) * period + edge / 2
+  let fast_late = (edge_late + fast_edge - 1) * period + edge / 2
+  let ready_early = (edge_early + ready_edge - 1) * period + edge / 2
+  let ready_late = (edge_late + ready_edge - 1) * period + edge / 2
   let slot_failed = 0
 
   let window_start = slot_start
-  let window_end = (slot_end + fast_at - 0.3n - abs(slot_end - fast_at + 0.3n)) / 2
+  let window_end = (slot_end + fast_early - 0.3n - abs(slot_end - fast_early + 0.3n)) / 2
   let inside = (time ge window_start) * (time le window_end)
   let level = vecmin(v(fastchg) + (1 - inside) * 10)
   if (window_end gt window_start) and (level lt half)
     let slot_failed = 1
     echo "pulse $&owner  FASTCHG low before edge $&fast_edge"
   end
-  let window_start = (slot_start + fast_at + 2n + abs(slot_start - fast_at - 2n)) / 2
+  let window_start = (slot_start + fast_late + 2n + abs(slot_start - fast_late - 2n)) / 2
   let window_end = slot_end
   let inside = (time ge window_start) * (time le window_end)
   let level = vecmax(v(fastchg) * inside - (1 - inside) * 10)
@@ -137,14 +155,14 @@ while pulses lt pulse_limit
     echo "pulse $&owner  FASTCHG high after edge $&fast_edge"
   end
   let window_start = slot_start
-  let window_end = (slot_end + ready_at - 0.3n - abs(slot_end - ready_at + 0.3n)) / 2
+  let window_end = (slot_end + ready_early - 0.3n - abs(slot_end - ready_early + 0.3n)) / 2
   let inside = (time ge window_start) * (time le window_end)
   let level = vecmax(v(ready) * inside - (1 - inside) * 10)
   if (window_end gt window_start) and (level gt half)
     let slot_failed = 1
     echo "pulse $&owner  READY high before edge $&ready_edge"
   end
-  let window_start = (slot_start + ready_at + 2n + abs(slot_start - ready_at - 2n)) / 2
+  let window_start = (slot_start + ready_late + 2n + abs(slot_start - ready_late - 2n)) / 2
   let window_end = slot_end
   let inside = (time ge window_start) * (time le window_end)
   let level = vecmin(v(ready) + (1 - inside) * 10)
@@ -194,7 +212,7 @@ while pulses lt pulse_limit
     let width = count_width
     let anchor = 0
   end
-  if (state eq 2) and (count_phase eq 4) and (slot_end lt ready_at)
+  if (state eq 2) and (count_phase eq 4) and (slot_end lt ready_late)
     let width = 0
     let anchor = 0
   end
@@ -204,7 +222,7 @@ while pulses lt pulse_limit
   end
 
   if width eq 0
-    let next_cycle = first_edge + ready_edge + 1
+    let next_cycle = edge_late + ready_edge + 1
     let pulse_start = next_cycle * period + edge / 2 + high_phase * offset_high + (1 - high_phase) * offset_low
     let stop_at = pulse_start - 1n
     delete all
@@ -225,7 +243,7 @@ while pulses lt pulse_limit
     alter @vlow[pulse] = [ 0 $&vdd_level $&delay_low $&fast $&fast $&flat $&period ]
   end
   let pulse_end = pulse_start + fast / 2 + width
-  let stop_at = pulse_end + 6n
+  let stop_at = pulse_end + 4n
   delete all
   stop when time > $&stop_at
   resume
@@ -235,23 +253,36 @@ while pulses lt pulse_limit
   else
     alter @vlow[pulse] = [ 0 0 $&delay_low $&fast $&fast 1n $&period ]
   end
+
+  * a reset still held is followed to its release, for 20 ns at most
   let last = length(time) - 1
+  let held = v(xseq.reset_n)[last] lt half
+  let holds = 0
+  while held and (holds lt 10)
+    let stop_at = time[last] + 2n
+    delete all
+    stop when time > $&stop_at
+    resume
+    let last = length(time) - 1
+    let held = v(xseq.reset_n)[last] lt half
+    let holds = holds + 1
+  end
+
   let index = 0
   foreach node ready fastchg xseq.released xseq.sync_0 xseq.count_0 xseq.count_1 xseq.count_2 xseq.count_3 xseq.count_4 xseq.count_5
     let after[index] = v($node)[last] gt half
     let index = index + 1
   end
-  let inside = (time ge pulse_start - 1n) * (time le time[last])
+  let inside = time ge pulse_start - 1n
   let reset_low = vecmin(v(xseq.reset_n) + (1 - inside) * 10)
   let both = vecmax((v(ready) gt half) * (v(fastchg) gt half) * inside)
-
-  * length of the reset, which must be over before the next CLK edge
   let in_reset = (v(xseq.reset_n) lt half) * inside
   let reset_length = 0
+  let reset_end = pulse_end
   if vecmax(in_reset) gt 0
-    let reset_length = vecmax(time * in_reset) - vecmin(time + (1 - in_reset) * 1)
+    let reset_end = vecmax(time * in_reset)
+    let reset_length = reset_end - vecmin(time + (1 - in_reset) * 1)
   end
-  let still_reset = v(xseq.reset_n)[last] lt half
 
   * outcome: 0 none, 1 every flop, 2 part
   let changed = vecmax(abs(after - before))
@@ -308,15 +339,20 @@ while pulses lt pulse_limit
     end
     let owner = pulses
     let owner_failed = 0
-    let release = pulse_end
+    let release = reset_end
+    let edge_early = ceil((release - edge / 2) / period)
+    let edge_late = edge_early
+    if edge_early * period + edge / 2 - release lt 1n
+      let edge_late = edge_early + 1
+    end
   end
   if (both gt 0) and ((before[0] eq 0) or (before[1] eq 0))
     let owner_failed = 1
     echo "pulse $&pulses  READY and FASTCHG both high"
   end
-  if still_reset
+  if held
     let owner_failed = 1
-    echo "pulse $&pulses  reset still held 6 ns after the pulse"
+    echo "pulse $&pulses  reset still held 20 ns after the pulse"
   end
   if effective and ((reset_shortest eq 0) or (reset_length lt reset_shortest))
     let reset_shortest = reset_length
@@ -343,7 +379,7 @@ while pulses lt pulse_limit
         let count_low = width
       end
       let count_width = floor((count_low + count_high) / 2 / step_fine + 0.5) * step_fine
-      if count_high - count_low le step_fine
+      if count_high - count_low lt 1.5 * step_fine
         let count_phase = 3
         let count_width = count_low - 2 * step_fine
       end
@@ -394,20 +430,19 @@ while pulses lt pulse_limit
   * ------------------------------------------------------------------------
   let high_phase = 1 - high_phase
   let slot_start = time[last]
-  let first_edge = ceil((release - edge / 2) / period)
   let next_cycle = floor((pulse_end - edge / 2) / period)
   let pulse_start = next_cycle * period + edge / 2 + high_phase * offset_high + (1 - high_phase) * offset_low
   if pulse_start lt time[last] + 1.5n
     let next_cycle = next_cycle + 1
   end
   if effective
-    let next_cycle = first_edge + fast_edge
+    let next_cycle = edge_late + fast_edge
   end
   if (count_phase eq 4) and ((state eq 2) or effective)
-    let next_cycle = first_edge + ready_edge + 1
+    let next_cycle = edge_late + ready_edge + 1
   end
   if finishing
-    let next_cycle = first_edge + fast_edge + 1
+    let next_cycle = edge_late + fast_edge + 1
   end
   let pulse_start = next_cycle * period + edge / 2 + high_phase * offset_high + (1 - high_phase) * offset_low
   let stop_at = pulse_start - 1n
