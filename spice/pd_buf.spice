@@ -2,11 +2,11 @@
 *  pd_buf.spice    power-down input Schmitt buffer, two paths
 * ============================================================================
 * The sequencer's reset takes PD_SEQ from a latch that PD_N sets, so a PD
-* pulse gives either a whole reset of 1.5 ns or more or none at all. The
+* pulse gives either a whole reset of 1 ns or more or none at all. The
 * analog power-down switches and the output header take PD_INT, which
 * follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
 * must then last 5 ns at ff_hot, and 6 ns or more at tt and ss_cold, before
-* any analog switch conducts, while 0.35 ns already drops READY. The second
+* any analog switch conducts, while 0.4 ns already drops READY. The second
 * trigger is regenerative, so PD_INT never rests part way up.
 
 .subckt pd_buf PD PD_SEQ PD_INT VDD VSS
@@ -24,24 +24,24 @@ XMN3 LOWER PD_N  VDD   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 * followed it reset some flops of the sequencer and not others. PD_N now sets
 * a NAND latch, which resolves within picoseconds either way. The latch clears
 * only once PD is low and DQ has risen, so its shortest pulse is set by DQ.
-XMP4  Q      PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, no set for pulses under 0.28 ns
+XMP4  Q      PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, no set for pulses under 0.3 ns
 XMP10 Q      QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMN4  Q      PD_N   SET1   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMN10 SET1   QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMP11 QB     RST_N  VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMP12 QB     Q      VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMP11 QB     RST_N  VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ long, off with VDD across it in power-down
+XMP12 QB     Q      VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ long, off in power-down
 XMN11 QB     RST_N  RST1   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XMN12 RST1   Q      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 * latch clear, once PD is low and DQ high
 XMP14 RST_N  PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMP15 RST_N  DQ     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMN14 RST_N  PD_N   RST2   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMN14 RST_N  PD_N   RST2   VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5  ad=0.189 as=0.189 pd=1.88 ps=1.88  $ long, off in power-down
 XMN15 RST2   DQ     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 * shortest pulse, slow rise and fast fall of DQ
-XMP16 DQ     QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the shortest PD_SEQ pulse
-XMN16 DQ     QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP16 DQ     QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the shortest PD_SEQ pulse
+XMN16 DQ     QB     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, off in power-down
 XCQ   DQ     VSS           sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                           $ about 10 fF
 
 * sequencer driver
