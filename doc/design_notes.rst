@@ -434,3 +434,115 @@ the zero only above 1.15 V. The model bench now fits the level from which
 every fit shows the zero (``vonz``), and the zero and the NMOS second pole
 act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
 ff_hot (model bench).
+
+1.39 Part of the sequencer reset by a sub-nanosecond PD pulse
+-------------------------------------------------------------
+
+A full-height PD pulse (0.1 ns edges) just wide enough to reach the
+sequencer left PD_SEQ part way up, so reset_n fell only to 0.33 to 0.70 V
+for 0.19 to 0.67 ns. Some flops of wake_seq took that as a reset and others
+did not. While counting, such a pulse set FASTCHG without restarting the
+count, and FASTCHG was still high when READY rose. After READY, it cleared
+READY but did not set FASTCHG, and at tt and ss_cold the synchroniser stayed
+released, so the counter ran again at once with its clock gate open, against
+the comment in wake_seq.sv. The ``pd_pulse_seq`` bench searches the width of
+such pulses after READY and while counting, in both halves of CLK, down to
+1 ps, and counts the pulses that leave READY or FASTCHG off their count
+(``partial_reset_misses``, row ``pd_partial_reset``).
+
+PD_N now sets a latch of two NAND gates in pd_buf, and the latch drives
+PD_SEQ. The latch settles to one state or the other. It clears itself
+only once PD is low and DQ, which rises slowly through a long PMOS, has
+reached the clear threshold, so every reset it gives lasts more than a
+nanosecond. The logic is unchanged. The following table gives the bench
+figures from ``signoff sim signoff/gulpadbuffer.toml pd_pulse_seq --corner C``
+on the schematic, with the bench of commit 4e28284, run on the pd_buf of
+commit 3bf129b (before) and on its own (after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 24 12 12
+
+   * - Corner
+     - Widths that reset part, before
+     - Misses before
+     - Shortest width that resets, after
+     - Shortest reset after
+     - Misses after
+   * - tt
+     - 0.407 to 0.411 ns
+     - 6
+     - 0.319 ns
+     - 1.85 ns
+     - 0
+   * - ss_cold
+     - 0.470 to 0.477 ns
+     - 7
+     - 0.350 ns
+     - 2.79 ns
+     - 0
+   * - ff_hot
+     - 0.385 to 0.388 ns
+     - 5
+     - 0.309 ns
+     - 1.30 ns
+     - 0
+
+Before the latch the bench counted 6, 7 and 5 pulses at tt, ss_cold and
+ff_hot that reset part of the flops, against none after. A sweep at 0.5 ps
+steps across the new threshold, at tt and in both halves of CLK at ss_cold,
+either left reset_n within 2 mV of VDD or took it to VSS for 1.8 ns or
+more, with no level between (pd_buf and wake_seq, schematic, outside CI).
+The latch still has a metastable point, but no step of that sweep found it.
+PD_SEQ now releases 1.05 ns (ff_hot) to 1.7 ns (ss_cold) after a PD pulse
+of 4 ns or more falls, against 0.6 ns at ff_hot before, and still ahead of
+PD_INT at 2.7 to 4.0 ns (same scratch runs). The ``wake`` bench is
+unchanged at 1080.6, 1100.9 and 1060.5 ns with 47 edges at tt, ss_cold and
+ff_hot, the ``pdcurrent`` bench at ff_hot reads 159.6 nA as before, and the
+``runt`` bench at tt has no miss.
+
+1.40 Hold node whose trigger rested part way
+--------------------------------------------
+
+The first fix charged a hold node from PD_N, emptied it through a weak
+NMOS and fed it to a third Schmitt trigger. Over about 2 ps of pulse width
+at tt, that trigger's output fell only part way and recovered, and reset_n
+fell anywhere between VDD and VSS (sweep at 0.5 ps steps, pd_buf and
+wake_seq, schematic, outside CI). The hold node carried little more than
+the trigger's gates, so the gate-drain charge of the switching trigger
+pulled it back while it decayed, and the trigger was too slow against its
+load to regenerate first. A latch with weak keepers, tried next, rested at
+mid level for 1.2 ns. The NAND latch of note 1.39 holds its own state at
+full gate strength, so nothing pulls its input back while it decides.
+
+1.41 Powered-down current of the latch
+--------------------------------------
+
+The first NAND latch used L = 0.15 um throughout, and the ``pdcurrent``
+bench at ff_hot read 258.2 nA against 159.6 nA before, over the 200 nA of
+the stretch row ``pd_current``. Four of its devices stand off with VDD
+across them in power-down (XMP11, XMP12, XMN14 and XMN16). Those four are
+now at L = 0.5 um, and the figure is 159.6 nA again. The devices that
+decide the set stay at L = 0.15 um, because a latch at L = 0.5 um
+throughout took up to 2.6 ns to resolve near its threshold at ss_cold.
+
+1.42 Pulses lost between time steps, and the cost of a cycle
+------------------------------------------------------------
+
+The pd_pulse_seq bench first moved the delay of its pulse source between
+stops. ngspice places breakpoints on a pulse source only as the source's
+own train runs, so such a pulse could fall between two time steps and
+vanish, and in one run at tt eight of 40 pulses never reached pd_buf. Two
+pulse sources now run every cycle at zero height, and a pulse is made by
+raising one of them, which costs about a third more time a cycle. The
+bench also counted the edges from the end of the PD pulse at first, and a
+reset that the latch held past the next CLK edge then read as a late
+FASTCHG. It now counts them from the release seen on reset_n, and accepts
+either edge when the release comes less than 1 ns before one.
+
+Section 4 of the plan puts the sequencer at 30 to 50 ms of CPU a clock
+cycle. With pd_buf at ``reltol=1e-4`` it takes about 0.6 to 1 s a cycle.
+The bench places each pulse as soon as the one before is decided, and
+still runs 2.3 to 2.7 minutes a corner with the latch (3.6 to 3.9 us
+simulated) and 3.5 to 3.9 minutes without it, against about 2 minutes
+aimed at.

@@ -232,3 +232,34 @@ fix and the bench or row that covers it.
        ``idd_active`` at tt, and ``wake_time`` and ``wake_ready_error`` at
        every corner
 
+4. Review of the repairs E1 to E5
+=================================
+
+The repairs E1 to E5 were read and probed with short runs outside CI, among
+them sub-nanosecond PD pulses on pd_buf and wake_seq as transistors. The
+fault below is one of those found there, and its fix and the bench that
+covers it are listed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - At tt, full-height PD pulses of 0.407 to 0.411 ns took reset_n only
+       to 0.47 to 0.56 V and reset some flops of wake_seq and not others.
+       While counting, FASTCHG rose without the count restarting and was
+       still high when READY rose. After READY, the counter ran again with
+       the synchroniser still released. The windows at ss_cold and ff_hot
+       are 0.470 to 0.477 ns and 0.385 to 0.388 ns.
+     - Serious
+     - PD_N sets a self-clearing NAND latch in pd_buf that drives PD_SEQ,
+       so a PD pulse gives a whole reset of 1.3 ns or more or none
+       (design notes 1.39 to 1.42).
+     - ``pd_pulse_seq`` bench at every corner, row ``pd_partial_reset``
+       (6, 7 and 5 misses at tt, ss_cold and ff_hot before the fix, 0
+       after)

@@ -22,7 +22,7 @@ XMN3 LOWER PD_N  VDD   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 * sequencer path, pulse latch
 * A PD pulse of about 0.4 ns left PD_N part way down, and a PD_SEQ that
 * followed it reset some flops of the sequencer and not others. PD_N now sets
-* a NAND latch, which resolves within picoseconds either way. The latch clears
+* a NAND latch, which settles to one state or the other. The latch clears
 * only once PD is low and DQ has risen, so its shortest pulse is set by DQ.
 XMP4  Q      PD_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, no set for pulses under 0.3 ns
 XMP10 Q      QB     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
