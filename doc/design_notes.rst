@@ -435,238 +435,29 @@ every fit shows the zero (``vonz``), and the zero and the NMOS second pole
 act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
 ff_hot (model bench).
 
-1.39 READY with IBIAS low or late
----------------------------------
-
-BIASOK compared one unit copy of the reference diode with 1.5 times a
-(VDD - Vsg) / R reference and tripped at 3.09, 4.06 and 5.77 uA at
-ss_cold, tt and ff_hot (``biasok_current`` bench). READY then followed by a
-fixed count, while the bias lines charge their 2 pF filters at a rate set
-by IBIAS. At ss_cold the wake bench gave a READY error of 0.064 % at 8 uA,
-0.55 % at 7 uA, 1.06 % at 6 uA and 6.7 % at 4 uA. The output settled
-1103 ns after the release at 8 uA and 2046 ns at 4 uA, and most of that
-time was the PMOS line still charging when FASTCHG fell.
-
-The trip now senses the last line of the bias chain, through four unit
-copies of the PMOS line (XMK1 to XMK4) into 96 kohm, and compares the
-voltage on that resistor with one NMOS gate voltage (XM13). The count then
-starts only when the tails carry their current, and the trip follows the
-NMOS threshold, so it is highest at ss_cold, where the buffer is slowest.
-A single copy into 340 kohm gave 5.43, 5.63 and 5.05 uA but a sigma of
-0.48 uA at ss_cold over 30 samples, because the copy works in weak
-inversion. Four copies bring the sigma to 0.24 uA. The resistor corner
-moves the trip most, so its value was set for the crossing with low
-resistors at ss and 0 C, where 30 samples lie between 5.97 and 7.39 uA
-against the range floor of 8 uA. The lowest crossing is ff, 85 C, with high
-resistors, at 2.72 to 3.33 uA (``biasok_current`` bench with 30 samples at
-those crossings of crossings/crossings.toml, schematic).
-
-With the new trip, the sign-off run of the ``wake``, ``wake_trip`` and
-``biasok_current`` benches gives these figures (schematic, drawn core
-extracted). The trip lies between 3.89 and 5.36 uA over 30 samples at each
-corner. At 8 uA, wake_time is 1320.6, 1440.9 and 1200.5 ns at tt, ss_cold
-and ff_hot. With IBIAS held 3 % above each corner's trip, READY rises with
-OUT within 0.0002 % and the band was entered 500 ns before READY at
-ss_cold. A reference that ramps from 0 to 10 uA over 2 us from the release
-leaves 0.053 % at ff_hot. The copies add 10 uA to the active current, which
-is 153.2 uA at tt. A transmission gate on the copies' drain keeps their
-leakage out of the powered-down current (159.6 nA at ff_hot, 192.8 nA
-without it).
-
-The count covers the settling down to the trip because BIASOK waits for the
-line. Below the trip the line arrives late and OUT settles later still. From
-the 97 % point of the PMOS line to the last exit of the 0.1 % band took
-900 ns at 3.5 uA and 1275 ns at 2.5 uA at ss_cold, against the 920 to
-940 ns of the count, and 626 and 430 ns at 2.5 uA at tt and ff_hot. That
-sets the ``biasok_trip_floor`` row at 3.5 uA (wake bench
-at those currents with the line saved, schematic).
-
-BIASOK now rises 150 to 250 ns later than before at 10 uA, so READY comes
-1.16 to 1.36 us after the release. The runt and pd_pulse benches had their
-first pulse at 1.5 us, before READY at ss_cold, and the runt bench allowed
-1.3 us for a wake-up after a runt that powers the analog blocks down. Both
-benches now start their pulses at 1.9 us, and the runt bench allows 1.7 us
-for that wake-up. The model's BIASOK trip (``ibiasok``) is 4.7 uA, the tt
-figure of the ``biasok_current`` bench, and the model leaves out the wait
-for the PMOS line.
-
-1.40 BIASOK pulse at the PD release
------------------------------------
-
-With the copies' drain switched, the copies' drain node floats to VDD in
-power-down. At the release the switch dumped that charge into the sense
-resistor, which lifted SENSE to 0.26 V and let XM13 pull BIAS_LOW to
-0.69 V before the reference that pulls it up had started. At ff, 1.95 V,
-85 C with high resistors and IBIAS at 3.1 uA, BIASOK rose 44 ns after the
-release for about 40 ns, and the sequencer started a count on it
-(``wake_trip`` bench at that crossing). A 0.5 pF MIM capacitor (XC2) on
-SENSE holds the step near 0.1 V, and BIASOK then rises once, 922 ns after
-the release, at that crossing.
-1.41 Startup bench length
--------------------------
-
-The startup bench ran its four transients one after another and took 925,
-835 and 968 s at tt, ss_cold and ff_hot, the longest run of the sign-off.
-A copy of the deck that printed a time stamp around each transient gave
-the shares below (``signoff sim`` of the startup bench at the three corners
-side by side, drawn core extracted and the other blocks as schematic).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Transient
-     - tt
-     - ss_cold
-     - ff_hot
-   * - 100 ns ramp, whole circuit
-     - 182 s
-     - 147 s
-     - 187 s
-   * - 10 us ramp, whole circuit
-     - 414 s
-     - 322 s
-     - 441 s
-   * - 10 us ramp, IBIAS missing
-     - 317 s
-     - 354 s
-     - 328 s
-   * - 1 ms ramp, gpb_core
-     - 7 s
-     - 7 s
-     - 7 s
-
-No two of the whole-circuit ramps fit together under the longest one, so
-each 10 us ramp now has a deck of its own (``startup_medium`` and
-``startup_nobias``), and ``startup`` keeps the 100 ns and 1 ms ramps. The
-two new decks carry the whole circuit alone and run faster than their share
-of the old deck. The runs take 180, 170 and 180 s (``startup``), 255, 244
-and 272 s (``startup_medium``) and 251, 228 and 270 s (``startup_nobias``),
-from the same kind of run, so a corner costs 642 to 722 s of CPU in place
-of 835 to 968 s. Every figure is unchanged except the BIASOK supply on the
-1 ms ramp, which moved by 0.4 mV at most with the time steps. The machine
-was shared, and one bench at one corner varied by up to 30 % between runs.
-
-1.42 Planted PD fault on the runt bench
----------------------------------------
-
-The fault ``pd_pulse_core_on_seq`` reran the whole runt bench, which takes
-396, 369 and 426 s at tt, ss_cold and ff_hot (``signoff sim`` of the runt
-bench, drawn core extracted). It is now aimed at the ``pd_pulse`` bench,
-which gives the whole macro full-height PD pulses of 0.5 to 3 ns after
-READY. A first version kept the clock running and spaced the pulses by
-1.0 us, so that READY returned before each of them, and took 411 s at tt.
-The clock now stops after 72 cycles, once READY is high, and the pulses
-follow 0.3 us apart. A corner takes 73 to 90 s.
-
-The table below gives the largest move of OUT over the five pulses and the
-pulses that move it more than 0.1 % (``signoff sim`` of the pd_pulse bench
-at the three corners, drawn core extracted). With the fault, pulses of up
-to 2 ns at tt and ss_cold, and of up to 1 ns at ff_hot, leave READY high.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Case
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Correct wiring, largest move of OUT
-     - 0.018 %
-     - 0.019 %
-     - 0.021 %
-   * - Core PD on PD_SEQ, largest move of OUT
-     - 10.05 %
-     - 7.32 %
-     - 20.40 %
-   * - Core PD on PD_SEQ, pulses over 0.1 %
-     - 2
-     - 2
-     - 3
-
-1.43 Runt bench left whole
---------------------------
-
-The runt bench is now the longest run. Cut after the 1 ns pulse, it would
-give parts of 5.55 and 5.11 us, but the second part needs a wake-up of its
-own. The runt deck stopped at 1.5 us took 62, 67 and 75 s at tt, ss_cold
-and ff_hot (``signoff sim`` with ``--at tend=1.5u``, drawn core extracted),
-so a split would cost 3.4 minutes of CPU in every sign-off run. The bench
-stays whole.
-
-1.44 Slew rate at the low end of the IBIAS range
-------------------------------------------------
-
-At 8 uA and ss_cold the rising slew rate was 3.80 V/us and the falling
-slew rate 3.75 V/us, against at least 4 V/us for ``slew_rise`` and
-``slew_fall`` (``settle_full`` bench in ``make ibias`` on commit a7c5300,
-drawn core extracted, the other blocks as schematic). At 12 uA they were
-5.49 and 5.67 V/us. The slew sources and tails are mirrored from IBIAS, so
-the rate follows it. The figures at 8 uA are 0.81 and 0.80 times the 4.67
-and 4.71 V/us at 10 uA of the datasheet's run R1 (commit f479b10). No
-circuit was changed. Both rows run at 10 uA in CI, so the miss at 8 uA
-shows only in doc/ibias_range.rst and stays open.
-
-1.45 Wake time with a slow reference ramp
------------------------------------------
-
-With a reference that ramps from 0 over 1.5 us from the PD release, READY
-came 2080.6 ns after the release at tt and 2220.9 ns at ss_cold with the
-ramp to 8 uA, and 2080.9 ns at ss_cold with the ramp to 10 uA, against the
-2000 ns of ``wake_time`` (wake bench in ``make ibias`` on commit a7c5300,
-drawn core extracted, the other blocks as schematic). With the 2 us ramp it
-came at 2000.6 ns at tt with the ramp to 12 uA (``signoff sim`` of the wake
-bench at 12 uA, same tree), and at 2000.5 to 2440.9 ns at the ten
-crossings with the ramp to 10 uA (``make crossings``, same tree).
-
-BIASOK waits for the PMOS line, which follows the reference, and READY
-then follows BIASOK by a fixed count of 921 to 941 ns. In the three runs
-with the 1.5 us ramp that missed, BIASOK rose 1144 to 1286 ns after the
-release. The READY error stayed at 0.0213 % or less with the ramps of 0.5
-to 1.5 us, and at 0.0808 % or less with the 2 us ramp at the crossings. No
-circuit was changed. The wake_time rows take a steady IBIAS, and the ramp
-row judges the READY error alone.
-
-1.46 Wake bench print with no IBIAS
------------------------------------
-
-With IBIAS at 0 the wake bench printed no figure at tt and ss_cold (and at
-ss_cold with the 2 us ramp, which stays at zero), and signoff reported
-those runs as not measured (``make ibias`` on commit a7c5300). Without bias
-OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at ss_cold), so its error
-against that final value never falls inside 0.1 % and the ``settled_at``
-measurement finds no crossing. The print line that
-carries ready_invalid_ns and ready_peak also names settled_ns, and fails
-with it. The measurements themselves stand in run.log, with a READY peak of
-0.014 mV and no invalid time at both corners. At ff_hot OUT drifts to
-0.39 V and the line printed. The bench was not changed. Printing
-ready_invalid_ns and ready_peak on a line of their own would keep them
-where OUT does not move.
-
 1.47 Part of the sequencer reset by a sub-nanosecond PD pulse
 -------------------------------------------------------------
 
 A full-height PD pulse (0.1 ns edges) just wide enough to reach the
-sequencer left PD_SEQ part way up, so reset_n fell only to 0.35 to 0.7 V
-for 0.2 to 0.6 ns. Some flops of wake_seq took that as a reset and others
+sequencer left PD_SEQ part way up, so reset_n fell only to 0.33 to 0.70 V
+for 0.19 to 0.67 ns. Some flops of wake_seq took that as a reset and others
 did not. While counting, such a pulse set FASTCHG without restarting the
 count, and FASTCHG was still high when READY rose. After READY, it cleared
 READY but did not set FASTCHG, and at tt and ss_cold the synchroniser stayed
 released, so the counter ran again at once with its clock gate open, against
-the comment in wake_seq.sv. The ``pd_pulse_seq`` bench searches the width of such pulses
-after READY and while counting, in both halves of CLK, down to 1 ps, and
-counts the pulses that leave READY or FASTCHG off their count
+the comment in wake_seq.sv. The ``pd_pulse_seq`` bench searches the width of
+such pulses after READY and while counting, in both halves of CLK, down to
+1 ps, and counts the pulses that leave READY or FASTCHG off their count
 (``partial_reset_misses``, row ``pd_partial_reset``).
 
 PD_N now sets a latch of two NAND gates in pd_buf, and the latch drives
-PD_SEQ. The latch resolves within picoseconds either way. It clears itself
+PD_SEQ. The latch settles to one state or the other. It clears itself
 only once PD is low and DQ, which rises slowly through a long PMOS, has
-reached the clear threshold, so every reset it gives lasts well over a
+reached the clear threshold, so every reset it gives lasts more than a
 nanosecond. The logic is unchanged. The following table gives the bench
-figures before and after the latch, from ``signoff sim
-signoff/gulpadbuffer.toml pd_pulse_seq --corner C`` on the schematic, on
-the tree of commit 3bf129b (before) and of commit a962534 (after).
+figures from ``signoff sim signoff/gulpadbuffer.toml pd_pulse_seq --corner C``
+on the schematic, with the bench of commit 4e28284, run on the pd_buf of
+commit 3bf129b (before) and on its own (after).
 
 .. list-table::
    :header-rows: 1
@@ -681,32 +472,34 @@ the tree of commit 3bf129b (before) and of commit a962534 (after).
    * - tt
      - 0.407 to 0.411 ns
      - 6
-     - 0.292 ns
-     - 2.53 ns
+     - 0.319 ns
+     - 1.85 ns
      - 0
    * - ss_cold
-     - 0.471 to 0.476 ns
-     - 5
-     - 0.319 ns
-     - 3.93 ns
+     - 0.470 to 0.477 ns
+     - 7
+     - 0.350 ns
+     - 2.79 ns
      - 0
    * - ff_hot
      - 0.385 to 0.388 ns
-     - 6
-     - 0.283 ns
-     - 1.70 ns
+     - 5
+     - 0.309 ns
+     - 1.30 ns
      - 0
 
-Before the latch the bench also counted 6, 5 and 6 pulses at tt, ss_cold
-and ff_hot that reset part of the flops, against none after. A sweep at
-0.5 ps steps across the new threshold at tt, in both halves of CLK, either
-left reset_n within 2 mV of VDD or took it to VSS for 2.5 ns, with no level
-between (pd_buf and wake_seq, schematic, outside CI). The latch still has
-a metastable point, but no step of that sweep found it. PD_SEQ now releases
-0.7 ns (ff_hot) to 1.2 ns (ss_cold) after a PD pulse of 4 ns or more falls,
-against 0.6 ns at ff_hot before, and still ahead of PD_INT (same scratch
-runs). The wake is unchanged (1080.6 ns and 47 edges at
-tt, 1100.9 ns and 47 edges at ss_cold, ``wake`` bench).
+Before the latch the bench counted 6, 7 and 5 pulses at tt, ss_cold and
+ff_hot that reset part of the flops, against none after. A sweep at 0.5 ps
+steps across the new threshold, at tt and in both halves of CLK at ss_cold,
+either left reset_n within 2 mV of VDD or took it to VSS for 1.8 ns or
+more, with no level between (pd_buf and wake_seq, schematic, outside CI).
+The latch still has a metastable point, but no step of that sweep found it.
+PD_SEQ now releases 1.05 ns (ff_hot) to 1.7 ns (ss_cold) after a PD pulse
+of 4 ns or more falls, against 0.6 ns at ff_hot before, and still ahead of
+PD_INT at 2.7 to 4.0 ns (same scratch runs). The ``wake`` bench is
+unchanged at 1080.6, 1100.9 and 1060.5 ns with 47 edges at tt, ss_cold and
+ff_hot, the ``pdcurrent`` bench at ff_hot reads 159.6 nA as before, and the
+``runt`` bench at tt has no miss.
 
 1.48 Hold node whose trigger rested part way
 --------------------------------------------
@@ -722,7 +515,18 @@ load to regenerate first. A latch with weak keepers, tried next, rested at
 mid level for 1.2 ns. The NAND latch of note 1.47 holds its own state at
 full gate strength, so nothing pulls its input back while it decides.
 
-1.49 Pulses lost between time steps, and the cost of a cycle
+1.49 Powered-down current of the latch
+--------------------------------------
+
+The first NAND latch used L = 0.15 um throughout, and the ``pdcurrent``
+bench at ff_hot read 258.2 nA against 159.6 nA before, over the 200 nA of
+the stretch row ``pd_current``. Four of its devices stand off with VDD
+across them in power-down (XMP11, XMP12, XMN14 and XMN16). Those four are
+now at L = 0.5 um, and the figure is 159.6 nA again. The devices that
+decide the set stay at L = 0.15 um, because a latch at L = 0.5 um
+throughout took up to 2.6 ns to resolve near its threshold at ss_cold.
+
+1.50 Pulses lost between time steps, and the cost of a cycle
 ------------------------------------------------------------
 
 The pd_pulse_seq bench first moved the delay of its pulse source between
@@ -730,9 +534,15 @@ stops. ngspice places breakpoints on a pulse source only as the source's
 own train runs, so such a pulse could fall between two time steps and
 vanish, and in one run at tt eight of 40 pulses never reached pd_buf. Two
 pulse sources now run every cycle at zero height, and a pulse is made by
-raising one of them, which costs about a third more time a cycle. Section 4
-of the plan puts the sequencer at 30 to 50 ms of CPU a clock cycle. With
-pd_buf at ``reltol=1e-4`` it takes about 1 s a cycle. The bench places
-each pulse as soon as the one before is decided, and still runs 2.4 to
-3.3 minutes a corner (3.4 to 5.8 us simulated), against about 2 minutes
+raising one of them, which costs about a third more time a cycle. The
+bench also counted the edges from the end of the PD pulse at first, and a
+reset that the latch held past the next CLK edge then read as a late
+FASTCHG. It now counts them from the release seen on reset_n, and accepts
+either edge when the release comes less than 1 ns before one.
+
+Section 4 of the plan puts the sequencer at 30 to 50 ms of CPU a clock
+cycle. With pd_buf at ``reltol=1e-4`` it takes about 0.6 to 1 s a cycle.
+The bench places each pulse as soon as the one before is decided, and
+still runs 2.3 to 2.7 minutes a corner with the latch (3.6 to 3.9 us
+simulated) and 3.5 to 3.9 minutes without it, against about 2 minutes
 aimed at.

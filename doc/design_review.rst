@@ -234,13 +234,7 @@ fix and the bench or row that covers it.
 
 
 4. Review of the repairs E1 to E5
-=================================
-
-The repairs were read and probed with short runs outside CI: the wake bench
-with IBIAS low or ramping, a slow brown-out on gpb_core, sub-nanosecond PD
-pulses on pd_buf and wake_seq, and a clean-clone CI run. Each fault found is
-listed below with its fix and the bench or row that covers it.
-
+==========================
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -273,11 +267,11 @@ listed below with its fix and the bench or row that covers it.
        While counting, FASTCHG rose without the count restarting and was
        still high when READY rose. After READY, the counter ran again with
        the synchroniser still released. The windows at ss_cold and ff_hot
-       are 0.471 to 0.476 ns and 0.385 to 0.388 ns.
+       are 0.470 to 0.477 ns and 0.385 to 0.388 ns.
      - Serious
      - PD_N sets a self-clearing NAND latch in pd_buf that drives PD_SEQ,
-       so a PD pulse gives a whole reset of 1.7 ns or more or none
-       (design notes 1.47 to 1.49).
+       so a PD pulse gives a whole reset of 1.3 ns or more or none
+       (design notes 1.47 to 1.50).
      - ``pd_pulse_seq`` bench at every corner, row ``pd_partial_reset``
-       (6, 5 and 6 misses at tt, ss_cold and ff_hot before the fix, 0
+       (6, 7 and 5 misses at tt, ss_cold and ff_hot before the fix, 0
        after)
