@@ -26,6 +26,7 @@ SPARE_CELSIUS = 70              # C, the same comparison at a temperature outsid
 PAD_EDGE    = 0.1               # V, from each rail to the outer pad levels
 PAD_MIDDLE  = 0.9               # V
 SWEEP_STEP  = 0.01              # V
+CORE_STEP   = 0.05              # V, gpb_core pad sweep, a grid that holds every pad level
 
 
 # ----------------------------------------------------------------------------
@@ -96,7 +97,9 @@ CLOFF    outoff 0      5p
 xoff padoff outoff iboff pdoff fcoff biasokoff vdd 0 gpb_core
 
 """
-    body += model_decks.control(["dc VSCAN 0 1 0.01"], "leak.dat",
+    # 51 points: the worst current and the output range lie at the rails, and
+    # each point of two gpb_cores costs a whole operating point in HSPICE mode
+    body += model_decks.control(["dc VSCAN 0 1 0.02"], "leak.dat",
                                 ["v(sweep)", "i(vpadon)", "i(vpadoff)", "v(outon)"])
     body = f".include {model_decks.ROOT / 'bench' / 'ibias_source.spice'}\n" + body
     model_decks.run("leak", transistor_deck("pad leakage and output range", env, body), folder)
@@ -111,38 +114,58 @@ def sweep_control(celsius, columns, prefix):
     """DC pad sweeps, one a temperature, each written to PREFIX_T.dat."""
     lines = []
     for temperature in celsius:
-        lines += [f"option temp={temperature}", "dc VSWEEP 0 {top} {step}",
+        lines += [f"option temp={temperature}", "dc VSWEEP {start} {top} {step}",
                   f"wrdata {prefix}_{temperature}.dat {' '.join(columns)}"]
     return lines
 
 
 def run_clamp_leakage(env, folder):
-    """Clamp parameters fitted over temperature, and gpb_core's pad current at the levels."""
+    """Clamp parameters fitted over temperature, and gpb_core's pad current at the levels.
+
+    The clamps and gpb_core run as two decks. signoff runs ngspice in its
+    HSPICE mode, where a DC sweep finds every point's operating point from
+    the start, and gpb_core's 300 devices then cost about 0.13 s a point: the
+    clamps take the fine sweep at every fit temperature, and gpb_core only a
+    CORE_STEP grid from PAD_EDGE to VDD - PAD_EDGE at the two temperatures of
+    the row, on which every pad level lies.
+    """
     body = f"""\
 VSWEEP   sweep  0      0
 VCLAMPN  sweep  padn   0
 VCLAMPP  sweep  padp   0
-VCORE    sweep  pad    0
+VDD      vdd    0      {{vdd}}
 xn padn 0 clamp_n
 xp padp vdd clamp_p
+
+"""
+    celsius = sorted(set(FIT_CELSIUS + [SPARE_CELSIUS]))
+    lines = sweep_control(celsius, ["v(sweep)", "i(vclampn)", "i(vclampp)"], "clamps")
+    lines = [line.format(start=0, top=env["vdd"], step=SWEEP_STEP) for line in lines]
+    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    body += "\n".join(lines) + "\n.endc\n.end\n"
+    model_decks.run("clamps", transistor_deck("clamp leakage over temperature", env, body), folder)
+    clamps = model_params.clamp_leakage_files(
+        [folder / f"clamps_{temperature}.dat" for temperature in FIT_CELSIUS], FIT_CELSIUS,
+        env["vdd"])
+
+    body = f"""\
+VSWEEP   sweep  0      0
+VCORE    sweep  pad    0
 {model_decks.supplies()}CLOAD    out    0      {model_decks.LOAD}
 XDUT pad out ibias pd fc biasok vdd 0 gpb_core
 
 """
-    celsius = sorted(set(FIT_CELSIUS + [SPARE_CELSIUS]))
-    lines = sweep_control(celsius, ["v(sweep)", "i(vclampn)", "i(vclampp)", "i(vcore)"], "clamps")
-    lines = [line.format(top=env["vdd"], step=SWEEP_STEP) for line in lines]
+    celsius = [PAD_CELSIUS, SPARE_CELSIUS]
+    levels = pad_levels(env["vdd"])
+    lines = sweep_control(celsius, ["v(sweep)", "i(vcore)"], "core_pad")
+    lines = [line.format(start=levels[0], top=levels[-1], step=CORE_STEP) for line in lines]
     body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     body += "\n".join(lines) + "\n.endc\n.end\n"
-    model_decks.run("clamps", transistor_deck("clamp leakage over temperature", env, body), folder)
-
-    clamps = model_params.clamp_leakage_files(
-        [folder / f"clamps_{temperature}.dat" for temperature in FIT_CELSIUS], FIT_CELSIUS,
-        env["vdd"])
-    levels = pad_levels(env["vdd"])
+    model_decks.run("core_pad", transistor_deck("gpb_core pad current at the levels", env, body),
+                    folder)
     transistor = {temperature: model_params.pad_current_file(
-                      folder / f"clamps_{temperature}.dat", levels, "i(vcore)")
-                  for temperature in (PAD_CELSIUS, SPARE_CELSIUS)}
+                      folder / f"core_pad_{temperature}.dat", levels, "i(vcore)")
+                  for temperature in celsius}
     return clamps, transistor
 
 
@@ -157,7 +180,7 @@ NDUT pad out ibias pd fc biasok vdd 0 {MODEL_NAME}
 """
     celsius = [PAD_CELSIUS, SPARE_CELSIUS]
     lines = sweep_control(celsius, ["v(sweep)", "i(vcore)"], "model_pad")
-    lines = [line.format(top=env["vdd"], step=SWEEP_STEP) for line in lines]
+    lines = [line.format(start=0, top=env["vdd"], step=SWEEP_STEP) for line in lines]
     body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     body += "\n".join(lines) + "\n.endc\n.end\n"
     deck = (f"pad current, model\n.include {env['SIGNOFF_HEADER']}\n"
