@@ -2,16 +2,20 @@ whole-circuit frame: wake, then track a staircase
 * ============================================================================
 *  frame.sp    PD release, READY, staircase and rail steps
 * ============================================================================
-* The staircase runs 0.4 to 1.4 V and back in 0.25 V steps of 0.8 us, then
+* The staircase runs 0.4 to 1.4 V and back in 0.25 V steps of 0.5 us, then
 * the pad goes to 0.1 V and to VDD - 0.1 V for 1 us each. Each error is read
-* 10 ns before the next edge.
+* 10 ns before the next edge. The staircase starts at 2.0 us, 0.44 us after
+* the latest READY of the three corners (ss_cold). A 1 V step settles to
+* 0.1 % within 450 ns at every corner (settle bench), so 0.5 us steps of
+* 0.25 V are no easier than the 0.8 us steps that this bench first used
+* (design note 1.51).
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
 .param ibias=10u
 
-.param trel=0.2u tstair=2.4u dwell=0.8u rail=1u
+.param trel=0.2u tstair=2.0u dwell=0.5u rail=1u
 .param t1={tstair} t2={t1+dwell} t3={t2+dwell} t4={t3+dwell} t5={t4+dwell}
 .param t6={t5+dwell} t7={t6+dwell} t8={t7+dwell} t9={t8+dwell} t10={t9+rail} tend={t10+rail}
 .param edge=1n

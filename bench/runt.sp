@@ -1,20 +1,28 @@
 gulpadbuffer runts and short pulses on PD while tracking
 * ============================================================================
-*  runt.sp    PD runts and short pulses after READY
+*  runt.sp    PD runts and short pulses after READY and during the count
 * ============================================================================
-* Each pulse must either drop READY or leave OUT within 0.1 % of its value
-* before the pulse. READY must be high before each pulse, or the pulse proves
-* nothing and counts as a miss. The spacing follows what each pulse does at
-* every corner. The low runts and the 0.2 ns pulse reach neither path. The
-* 0.5 to 3 ns pulses reset the sequencer alone, and READY returns 0.94 us
-* later. The 10 ns runts from 1.25 V up power the analog blocks down as well,
-* and READY returns after 1.2 to 1.4 us.
+* Each pulse that meets READY high must either drop READY or leave OUT within
+* 0.1 % of its value before the pulse. The low runts and the 0.2 ns pulse
+* reach neither path. The 0.5 to 3 ns pulses reset the sequencer alone, and
+* READY returns 0.94 us later. The 10 ns runts from 1.25 V up power the
+* analog blocks down as well, and READY returns after 1.2 to 1.4 us.
+*
+* The 0.5 ns pulse meets READY high. The 0.7, 1, 2 and 3 ns pulses follow it
+* 0.35 us apart, during the count that it restarts, each once FASTCHG has
+* fallen again (0.23 us after the reset), so the analog blocks stand as they
+* do after READY. With READY already low such a pulse has no READY to drop,
+* and it must leave OUT within 0.1 % outright, which no pulse that reached
+* an analog switch could do. A pulse that meets READY low and FASTCHG high
+* meets the macro still waking, proves nothing and counts as a miss. That
+* the sequencer resets wholly for such widths is the pd_pulse_seq bench's
+* part (design note 1.51).
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
 
 .param trel=0.2u edge=1n fast=0.1n width=10n
-.param quiet=0.35u reseq=1.0u rewake=1.7u window=0.3u
+.param quiet=0.35u counting=0.35u reseq=1.0u rewake=1.7u window=0.3u
 .param level1=0.65 level2=1.0 level3=1.25 level4={vdd}
 
 * pulse starts
@@ -22,10 +30,10 @@ gulpadbuffer runts and short pulses on PD while tracking
 .param t_runt100  = {t_runt065+quiet}
 .param t_pulse0n2 = {t_runt100+quiet}
 .param t_pulse0n5 = {t_pulse0n2+quiet}
-.param t_pulse0n7 = {t_pulse0n5+reseq}
-.param t_pulse1n  = {t_pulse0n7+reseq}
-.param t_pulse2n  = {t_pulse1n+reseq}
-.param t_pulse3n  = {t_pulse2n+reseq}
+.param t_pulse0n7 = {t_pulse0n5+counting}
+.param t_pulse1n  = {t_pulse0n7+counting}
+.param t_pulse2n  = {t_pulse1n+counting}
+.param t_pulse3n  = {t_pulse2n+counting}
 .param t_runt125  = {t_pulse3n+reseq}
 .param t_runtvdd  = {t_runt125+rewake}
 .param tend       = {t_runtvdd+window+10n}
@@ -65,7 +73,7 @@ CREADY ready 0 20f
 
 .control
 set num_threads=1
-save v(out) v(ready) v(xdut.pd_int) v(xdut.xpdb.delay)
+save v(out) v(ready) v(xdut.fastchg) v(xdut.pd_int) v(xdut.xpdb.delay)
 tran 1n $&tend
 
 * one check a pulse
@@ -74,6 +82,8 @@ foreach name runt065 runt100 pulse0n2 pulse0n5 pulse0n7 pulse1n pulse2n pulse3n 
   let before = t_$name - 5n
   let after = t_$name + window
   meas tran ready_pre_$name find v(ready) at=$&before
+  meas tran fastchg_pre_$name find v(xdut.fastchg) at=$&before
+  meas tran fastchg_peak_$name max v(xdut.fastchg) from=$&before to=$&after
   meas tran out_before_$name find v(out) at=$&before
   meas tran out_low_$name min v(out) from=$&before to=$&after
   meas tran out_high_$name max v(out) from=$&before to=$&after
@@ -82,15 +92,25 @@ foreach name runt065 runt100 pulse0n2 pulse0n5 pulse0n7 pulse1n pulse2n pulse3n 
   meas tran delay_peak_$name max v(xdut.xpdb.delay) from=$&before to=$&after
   let error_pct = (out_high_$name - out_low_$name) / out_before_$name * 100
   let fell = ready_low_$name lt $&half
+  let reset_seen = fastchg_peak_$name gt $&half
   echo "error_pct_$name = $&error_pct"
   echo "ready_fell_$name = $&fell"
+  echo "fastchg_rose_$name = $&reset_seen"
 
-  * READY low before the pulse leaves the pulse untested
-  if ready_pre_$name lt $&half
-    echo "READY is low before $name"
-    let misses = misses + 1
-  else
+  if ready_pre_$name gt $&half
+    * after READY: READY falls, or OUT stays in its band
     if (fell eq 0) and (error_pct gt 0.1)
+      let misses = misses + 1
+    end
+  else
+    if fastchg_pre_$name lt $&half
+      * during the count, FASTCHG low: OUT stays in its band
+      if error_pct gt 0.1
+        let misses = misses + 1
+      end
+    else
+      * READY low and FASTCHG high: the macro is still waking
+      echo "READY low and FASTCHG high before $name"
       let misses = misses + 1
     end
   end

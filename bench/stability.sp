@@ -23,7 +23,14 @@ VPD    pd 0 0
 VFC    fc 0 0
 
 * input level, driven through 50 ohm
-VIN    in 0 {vdd/2}
+* The DC value serves the operating points and AC runs. The slow ramp serves
+* the tail currents: a DC sweep fell back to a whole operating-point search
+* at every point in the HSPICE mode that signoff runs ngspice in (as in the
+* overlap bench), and at 9 mV/us the output lags the input by well under
+* 1 mV.
+.param tramp=200u
+.csparam tramp={tramp}
+VIN    in 0 dc {vdd/2} pwl(0 0 1u 0 {1u+tramp} {vdd} {2u+tramp} {vdd})
 RIN    in inp 50
 
 XDUT inp inn out ibias pd fc biasok vdd 0 buffer_amp
@@ -55,13 +62,18 @@ print summing_source_ua
 * its pair conducts.
 save all @m.xdut.xbias.xmtn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmtn4.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xmtp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtp4.msky130_fd_pr__pfet_01v8_lvt[id]
-dc VIN 0 $&supply 0.01
+let tend = tramp + 2u
+tran 0.5u $&tend 0 0.5u
 let tail_n = abs(@m.xdut.xbias.xmtn1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmtn4.msky130_fd_pr__nfet_01v8[id])
 let tail_p = abs(@m.xdut.xbias.xmtp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtp4.msky130_fd_pr__pfet_01v8_lvt[id])
 let both_on = (tail_n gt 5e-6) * (tail_p gt 5e-6)
 let none_on = (tail_n lt 5e-6) * (tail_p lt 5e-6)
-let overlap_mv = mean(both_on) * length(both_on) * 10
-let gap_mv = mean(none_on) * length(none_on) * 10
+let ramp_start = 1u
+let ramp_end = tramp + 1u
+meas tran both_time integ both_on from=$&ramp_start to=$&ramp_end
+meas tran none_time integ none_on from=$&ramp_start to=$&ramp_end
+let overlap_mv = both_time / tramp * $&supply * 1000
+let gap_mv = none_time / tramp * $&supply * 1000
 let tail_min_ua = vecmin(tail_n + tail_p) * 1e6
 print overlap_mv gap_mv tail_min_ua
 

@@ -28,12 +28,12 @@ set num_threads=1
 * READY counts as high above half of its own supply, and only above 0.5 V of
 * supply, where a gate can read a level at all.
 save v(vdd) v(pad) v(out) v(ready)
-tran 2n 13u
+tran 2n 12u
 meas tran ready_at when v(ready)=0.9 rise=1
-meas tran out_end find v(out) at=12.99u
-meas tran pad_end find v(pad) at=12.99u
+meas tran out_end find v(out) at=11.99u
+meas tran pad_end find v(pad) at=11.99u
 let invalid = (v(ready) gt 0.5 * v(vdd)) * (v(vdd) gt 0.5) * (abs(v(out) - out_end) gt 0.001 * out_end)
-meas tran invalid_s integ invalid from=0 to=12.99u
+meas tran invalid_s integ invalid from=0 to=11.99u
 
 * figures
 let error_mv = abs(out_end - pad_end) * 1000

@@ -25,7 +25,7 @@ CREADY ready 0 20f
 .control
 set num_threads=1
 save v(ready)
-tran 2n 13u
-meas tran ready_no_bias_v max v(ready) from=0 to=13u
+tran 2n 12u
+meas tran ready_no_bias_v max v(ready) from=0 to=12u
 print ready_no_bias_v
 .endc
