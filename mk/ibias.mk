@@ -11,7 +11,7 @@
 
 IBIAS_CONFIG   := signoff/gulpadbuffer.toml
 IBIAS_DIR      := build/ibias
-IBIAS_BENCHES  ?= leak cpad gaterise settle settle_full stability startup startup_medium frame offset pdcurrent
+IBIAS_BENCHES  ?= leak cpad gaterise settle settle_full stability startup startup_slow startup_medium frame offset pdcurrent pdcurrent_clk
 IBIAS_CORNERS  ?= tt,ss_cold,ff_hot
 IBIAS_LEVELS   ?= 8u,12u
 IBIAS_STEADY   ?= 0,3u,4u,5u,6u,20u
