@@ -7,8 +7,8 @@ whole-circuit frame: wake, then track a staircase
 * 10 ns before the next edge. The staircase starts at 2.0 us, 0.44 us after
 * the latest READY of the three corners (ss_cold). A 1 V step settles to
 * 0.1 % within 450 ns at every corner (settle bench), so 0.5 us steps of
-* 0.25 V are no easier than the 0.8 us steps that this bench first used
-* (design note 1.51).
+* 0.25 V still settle, and test the tracking harder than the 0.8 us steps
+* that this bench first used (design note 1.51).
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice

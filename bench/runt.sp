@@ -10,8 +10,8 @@ gulpadbuffer runts and short pulses on PD while tracking
 *
 * The 0.5 ns pulse meets READY high. The 0.7, 1, 2 and 3 ns pulses follow it
 * 0.35 us apart, during the count that it restarts, each once FASTCHG has
-* fallen again (0.23 us after the reset), so the analog blocks stand as they
-* do after READY. With READY already low such a pulse has no READY to drop,
+* fallen again (ten CLK edges, about 0.21 us, after the reset), so the analog
+* blocks stand as they do after READY. With READY already low such a pulse has no READY to drop,
 * and it must leave OUT within 0.1 % outright, which no pulse that reached
 * an analog switch could do. A pulse that meets READY low and FASTCHG high
 * meets the macro still waking, proves nothing and counts as a miss. That

@@ -282,15 +282,17 @@ lowest current at which the count still covers the settling at ss_cold
 (design note 1.39).
 
 READY is never high while PD is high or BIASOK is low. After READY, PD
-runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 to 3 ns with
-0.1 ns edges either drop READY or leave OUT within 0.1 % (``runt`` bench, no
-miss at any corner). Pulses of 0.5 ns or more drop READY, while the analog
-switches need about 5 ns at ff_hot and 6 ns or more elsewhere.
+runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 and 0.5 ns
+with 0.1 ns edges either drop READY or leave OUT within 0.1 %, and
+full-height pulses of 0.7 to 3 ns that meet the count after such a reset
+leave OUT within 0.1 % (``runt`` bench, no miss at any corner). Pulses of
+0.5 ns or more reset the sequencer, while the analog switches need about
+5 ns at ff_hot and 6 ns or more elsewhere.
 
 5. Electrical characteristics
 =============================
 
-The figures of this section come from two sign-off runs, named in the
+The figures of this section come from the sign-off runs named in the
 tables as follows.
 
 .. list-table::
@@ -310,12 +312,14 @@ tables as follows.
      - ``signoff sim signoff/gulpadbuffer.toml runt pd_pulse`` at the three
        corners on commit 226ac7c, whose benches start the pulses at 1.9 us
        (design note 1.39), for those two rows.
-   * - R5
-     - ``.ci/run`` on a clean clone of commit 7f909fe (2026-12-24), after
-       pd_buf took the latch that makes every reset of the sequencer whole
-       (design note 1.47), for the powered-down current. The latch's
-       minimum-length devices leak about 100 nA at ff_hot, so that stretch
-       row is missed and listed in signoff/pending. It read 159.6 nA in R3.
+   * - R6
+     - ``.ci/run`` on a clean clone of commit ed238c6 (2026-12-24), with
+       the latch in pd_buf that makes every reset of the sequencer whole
+       (design notes 1.47 to 1.50) and the benches shortened for the time
+       of CI (design note 1.51), for the powered-down current and the rows
+       whose benches changed: start-up, frame, runt and pd_pulse. The
+       frame errors, the start-up figures and the BIASOK supply read as in
+       R3 to the digits given here.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -450,21 +454,22 @@ its worst figure over the corners and where it was taken.
      - R3
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
-     - 258.3 nA, missed
+     - 159.6 nA
      - ff_hot
      - extracted core
-     - R5
+     - R6
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
 CLK running during power-down the supply current is 3.5 uA at ff_hot
-(``pdcurrent`` bench), because the synchroniser and the clock gate still see
-CLK.
+(``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit),
+because the synchroniser and the clock gate still see CLK.
 
 The project holds the design to the rows below as well. Those of
-signoff/gulpadbuffer.toml come from R3 (``pd_runt`` and ``pd_pulse_out``
-from R3b), and the five in configurations of their own from R2. The rows of
+signoff/gulpadbuffer.toml come from R3, except the start-up rows,
+``pd_runt`` and ``pd_pulse_out``, which come from R6 on their present
+benches, and the five in configurations of their own from R2. The rows of
 the IBIAS range and the BIASOK trip are in section 4.
 
 .. list-table::
@@ -517,7 +522,13 @@ the IBIAS range and the BIASOK trip are in section 4.
      - 0.43 mV
      - ff_hot
      - extracted core
-   * - BIASOK high while OUT is invalid, 1 ms ramp
+   * - Output error after the 1 ms ramp, gpb_core (``startup_slow``
+       bench)
+     - at most 10 mV
+     - 0.43 mV
+     - ff_hot
+     - extracted core
+   * - BIASOK high while OUT is invalid, 1 ms ramp (``startup_slow`` bench)
      - 0 ns
      - 0 ns
      - every corner
@@ -532,7 +543,8 @@ the IBIAS range and the BIASOK trip are in section 4.
      - 0.052 V
      - ss_cold
      - extracted core
-   * - PD runts and 0.2 to 3 ns pulses that leave READY high while OUT moves
+   * - PD runts and 0.2 to 3 ns pulses that move OUT by more than 0.1 %
+       with READY left high or the count running (``runt`` bench)
      - 0
      - 0
      - every corner
@@ -1001,9 +1013,11 @@ gulpadbuffer) carry estimated wire loads.
 The plots below are written by ``make plots``, which runs the settle,
 stability, leak and frame benches with ``signoff sim`` into build/plots and
 draws them with scripts/plot_datasheet.py. They were made on commit
-a7c5300, before the PD latch of design note 1.47, with the drawn core
+a7c5300, before the PD latch of design note 1.47 and before the frame
+bench took its 0.5 us steps (design note 1.51), with the drawn core
 extracted and the other blocks as schematics, and every figure quoted in
-this section comes from those runs. Running
+this section comes from those runs. The frame plot therefore shows steps of
+0.8 us. Running
 ``make frame``, the main job, writes its own plot to build/frame_tt.png and
 leaves these files alone.
 

@@ -435,6 +435,215 @@ every fit shows the zero (``vonz``), and the zero and the NMOS second pole
 act only above it. The error is 4.3, 13.5 and 13.1 % at tt, ss_cold and
 ff_hot (model bench).
 
+1.39 READY with IBIAS low or late
+---------------------------------
+
+BIASOK compared one unit copy of the reference diode with 1.5 times a
+(VDD - Vsg) / R reference and tripped at 3.09, 4.06 and 5.77 uA at
+ss_cold, tt and ff_hot (``biasok_current`` bench). READY then followed by a
+fixed count, while the bias lines charge their 2 pF filters at a rate set
+by IBIAS. At ss_cold the wake bench gave a READY error of 0.064 % at 8 uA,
+0.55 % at 7 uA, 1.06 % at 6 uA and 6.7 % at 4 uA. The output settled
+1103 ns after the release at 8 uA and 2046 ns at 4 uA, and most of that
+time was the PMOS line still charging when FASTCHG fell.
+
+The trip now senses the last line of the bias chain, through four unit
+copies of the PMOS line (XMK1 to XMK4) into 96 kohm, and compares the
+voltage on that resistor with one NMOS gate voltage (XM13). The count then
+starts only when the tails carry their current, and the trip follows the
+NMOS threshold, so it is highest at ss_cold, where the buffer is slowest.
+A single copy into 340 kohm gave 5.43, 5.63 and 5.05 uA but a sigma of
+0.48 uA at ss_cold over 30 samples, because the copy works in weak
+inversion. Four copies bring the sigma to 0.24 uA. The resistor corner
+moves the trip most, so its value was set for the crossing with low
+resistors at ss and 0 C, where 30 samples lie between 5.97 and 7.39 uA
+against the range floor of 8 uA. The lowest crossing is ff, 85 C, with high
+resistors, at 2.72 to 3.33 uA (``biasok_current`` bench with 30 samples at
+those crossings of crossings/crossings.toml, schematic).
+
+With the new trip, the sign-off run of the ``wake``, ``wake_trip`` and
+``biasok_current`` benches gives these figures (schematic, drawn core
+extracted). The trip lies between 3.89 and 5.36 uA over 30 samples at each
+corner. At 8 uA, wake_time is 1320.6, 1440.9 and 1200.5 ns at tt, ss_cold
+and ff_hot. With IBIAS held 3 % above each corner's trip, READY rises with
+OUT within 0.0002 % and the band was entered 500 ns before READY at
+ss_cold. A reference that ramps from 0 to 10 uA over 2 us from the release
+leaves 0.053 % at ff_hot. The copies add 10 uA to the active current, which
+is 153.2 uA at tt. A transmission gate on the copies' drain keeps their
+leakage out of the powered-down current (159.6 nA at ff_hot, 192.8 nA
+without it).
+
+The count covers the settling down to the trip because BIASOK waits for the
+line. Below the trip the line arrives late and OUT settles later still. From
+the 97 % point of the PMOS line to the last exit of the 0.1 % band took
+900 ns at 3.5 uA and 1275 ns at 2.5 uA at ss_cold, against the 920 to
+940 ns of the count, and 626 and 430 ns at 2.5 uA at tt and ff_hot. That
+sets the ``biasok_trip_floor`` row at 3.5 uA (wake bench
+at those currents with the line saved, schematic).
+
+BIASOK now rises 150 to 250 ns later than before at 10 uA, so READY comes
+1.16 to 1.36 us after the release. The runt and pd_pulse benches had their
+first pulse at 1.5 us, before READY at ss_cold, and the runt bench allowed
+1.3 us for a wake-up after a runt that powers the analog blocks down. Both
+benches now start their pulses at 1.9 us, and the runt bench allows 1.7 us
+for that wake-up. The model's BIASOK trip (``ibiasok``) is 4.7 uA, the tt
+figure of the ``biasok_current`` bench, and the model leaves out the wait
+for the PMOS line.
+
+1.40 BIASOK pulse at the PD release
+-----------------------------------
+
+With the copies' drain switched, the copies' drain node floats to VDD in
+power-down. At the release the switch dumped that charge into the sense
+resistor, which lifted SENSE to 0.26 V and let XM13 pull BIAS_LOW to
+0.69 V before the reference that pulls it up had started. At ff, 1.95 V,
+85 C with high resistors and IBIAS at 3.1 uA, BIASOK rose 44 ns after the
+release for about 40 ns, and the sequencer started a count on it
+(``wake_trip`` bench at that crossing). A 0.5 pF MIM capacitor (XC2) on
+SENSE holds the step near 0.1 V, and BIASOK then rises once, 922 ns after
+the release, at that crossing.
+1.41 Startup bench length
+-------------------------
+
+The startup bench ran its four transients one after another and took 925,
+835 and 968 s at tt, ss_cold and ff_hot, the longest run of the sign-off.
+A copy of the deck that printed a time stamp around each transient gave
+the shares below (``signoff sim`` of the startup bench at the three corners
+side by side, drawn core extracted and the other blocks as schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Transient
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 ns ramp, whole circuit
+     - 182 s
+     - 147 s
+     - 187 s
+   * - 10 us ramp, whole circuit
+     - 414 s
+     - 322 s
+     - 441 s
+   * - 10 us ramp, IBIAS missing
+     - 317 s
+     - 354 s
+     - 328 s
+   * - 1 ms ramp, gpb_core
+     - 7 s
+     - 7 s
+     - 7 s
+
+No two of the whole-circuit ramps fit together under the longest one, so
+each 10 us ramp now has a deck of its own (``startup_medium`` and
+``startup_nobias``), and ``startup`` keeps the 100 ns and 1 ms ramps. The
+two new decks carry the whole circuit alone and run faster than their share
+of the old deck. The runs take 180, 170 and 180 s (``startup``), 255, 244
+and 272 s (``startup_medium``) and 251, 228 and 270 s (``startup_nobias``),
+from the same kind of run, so a corner costs 642 to 722 s of CPU in place
+of 835 to 968 s. Every figure is unchanged except the BIASOK supply on the
+1 ms ramp, which moved by 0.4 mV at most with the time steps. The machine
+was shared, and one bench at one corner varied by up to 30 % between runs.
+
+1.42 Planted PD fault on the runt bench
+---------------------------------------
+
+The fault ``pd_pulse_core_on_seq`` reran the whole runt bench, which takes
+396, 369 and 426 s at tt, ss_cold and ff_hot (``signoff sim`` of the runt
+bench, drawn core extracted). It is now aimed at the ``pd_pulse`` bench,
+which gives the whole macro full-height PD pulses of 0.5 to 3 ns after
+READY. A first version kept the clock running and spaced the pulses by
+1.0 us, so that READY returned before each of them, and took 411 s at tt.
+The clock now stops after 72 cycles, once READY is high, and the pulses
+follow 0.3 us apart. A corner takes 73 to 90 s.
+
+The table below gives the largest move of OUT over the five pulses and the
+pulses that move it more than 0.1 % (``signoff sim`` of the pd_pulse bench
+at the three corners, drawn core extracted). With the fault, pulses of up
+to 2 ns at tt and ss_cold, and of up to 1 ns at ff_hot, leave READY high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Correct wiring, largest move of OUT
+     - 0.018 %
+     - 0.019 %
+     - 0.021 %
+   * - Core PD on PD_SEQ, largest move of OUT
+     - 10.05 %
+     - 7.32 %
+     - 20.40 %
+   * - Core PD on PD_SEQ, pulses over 0.1 %
+     - 2
+     - 2
+     - 3
+
+1.43 Runt bench left whole
+--------------------------
+
+The runt bench is now the longest run. Cut after the 1 ns pulse, it would
+give parts of 5.55 and 5.11 us, but the second part needs a wake-up of its
+own. The runt deck stopped at 1.5 us took 62, 67 and 75 s at tt, ss_cold
+and ff_hot (``signoff sim`` with ``--at tend=1.5u``, drawn core extracted),
+so a split would cost 3.4 minutes of CPU in every sign-off run. The bench
+stays whole.
+
+1.44 Slew rate at the low end of the IBIAS range
+------------------------------------------------
+
+At 8 uA and ss_cold the rising slew rate was 3.80 V/us and the falling
+slew rate 3.75 V/us, against at least 4 V/us for ``slew_rise`` and
+``slew_fall`` (``settle_full`` bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). At 12 uA they were
+5.49 and 5.67 V/us. The slew sources and tails are mirrored from IBIAS, so
+the rate follows it. The figures at 8 uA are 0.81 and 0.80 times the 4.67
+and 4.71 V/us at 10 uA of the datasheet's run R1 (commit f479b10). No
+circuit was changed. Both rows run at 10 uA in CI, so the miss at 8 uA
+shows only in doc/ibias_range.rst and stays open.
+
+1.45 Wake time with a slow reference ramp
+-----------------------------------------
+
+With a reference that ramps from 0 over 1.5 us from the PD release, READY
+came 2080.6 ns after the release at tt and 2220.9 ns at ss_cold with the
+ramp to 8 uA, and 2080.9 ns at ss_cold with the ramp to 10 uA, against the
+2000 ns of ``wake_time`` (wake bench in ``make ibias`` on commit a7c5300,
+drawn core extracted, the other blocks as schematic). With the 2 us ramp it
+came at 2000.6 ns at tt with the ramp to 12 uA (``signoff sim`` of the wake
+bench at 12 uA, same tree), and at 2000.5 to 2440.9 ns at the ten
+crossings with the ramp to 10 uA (``make crossings``, same tree).
+
+BIASOK waits for the PMOS line, which follows the reference, and READY
+then follows BIASOK by a fixed count of 921 to 941 ns. In the three runs
+with the 1.5 us ramp that missed, BIASOK rose 1144 to 1286 ns after the
+release. The READY error stayed at 0.0213 % or less with the ramps of 0.5
+to 1.5 us, and at 0.0808 % or less with the 2 us ramp at the crossings. No
+circuit was changed. The wake_time rows take a steady IBIAS, and the ramp
+row judges the READY error alone.
+
+1.46 Wake bench print with no IBIAS
+-----------------------------------
+
+With IBIAS at 0 the wake bench printed no figure at tt and ss_cold (and at
+ss_cold with the 2 us ramp, which stays at zero), and signoff reported
+those runs as not measured (``make ibias`` on commit a7c5300). Without bias
+OUT stays near 0 V (-0.07 mV at tt, -0.59 mV at ss_cold), so its error
+against that final value never falls inside 0.1 % and the ``settled_at``
+measurement finds no crossing. The print line that
+carries ready_invalid_ns and ready_peak also names settled_ns, and fails
+with it. The measurements themselves stand in run.log, with a READY peak of
+0.014 mV and no invalid time at both corners. At ff_hot OUT drifts to
+0.39 V and the line printed. The bench was not changed. Printing
+ready_invalid_ns and ready_peak on a line of their own would keep them
+where OUT does not move.
+
 1.47 Part of the sequencer reset by a sub-nanosecond PD pulse
 -------------------------------------------------------------
 
@@ -546,3 +755,83 @@ The bench places each pulse as soon as the one before is decided, and
 still runs 2.3 to 2.7 minutes a corner with the latch (3.6 to 3.9 us
 simulated) and 3.5 to 3.9 minutes without it, against about 2 minutes
 aimed at.
+
+1.51 CI over its time
+---------------------
+
+On a clean clone of commit 244a4b2, with nothing else running, ``.ci/run``
+took 20.9 min wall and 122 min of CPU (user plus system), against 20 and
+100. Timed from the run folders, the whole-circuit benches took 110 min of
+it: runt 21, wake 16, frame 13, the three start-up decks 32, pd_pulse_seq 9,
+pd_pulse 5, and the model command another 8 over its four runs.
+
+Two causes were found by runs outside CI, on copies of the runt deck at tt.
+First, each CLK edge switches the sequencer's clock gate and synchroniser,
+and at ``reltol=1e-4`` ngspice then takes some 20 steps of about five
+Newton iterations over every device of the netlist, so a cycle costs 0.35
+to 0.6 s of CPU and the clock carries 80 % of a whole-circuit run. A larger
+step limit, Gear integration, device bypass, the KLU solver, a clock source
+without breakpoints and wire loads on the sequencer each changed the
+iterations by 15 % or less, and a looser tolerance is ruled out by note
+1.10. The cost therefore follows the clock cycles simulated and the devices
+in the netlist. Second, signoff runs ngspice with ``ngbehavior=hsa`` (its
+spiceinit), in which a DC sweep searches every point's operating point from
+the start. The model bench swept gpb_core with the clamps over 905 points
+at about 0.13 s each, 117 s of its 166 s at tt.
+
+The fixes below change no circuit, row, corner or sample. Each bench's
+figures before and after are from the clean-clone run of 244a4b2 and from
+``signoff sim`` at the three corners on the benches of commit 395fd54, or
+from R6, the clean-clone ``.ci/run`` of commit ed238c6 (schematic blocks,
+extracted core cells).
+
+- Model bench: the clamps take the fine sweep at the five temperatures
+  alone, and gpb_core a 0.05 V grid at 70 and 85 C on which every pad level
+  lies. The leakage sweep has 51 points, as its worst current and output
+  range lie at the rails. At tt every figure printed the same to five
+  digits (pad current error 4.59833 against 4.5982 %), in 48 s against
+  166 s.
+- Start-up: each ramp has a deck holding only its own circuit, because the
+  idle circuit of the old startup deck was evaluated at every step of the
+  other's run (startup_slow.sp takes the 1 ms ramp). The 100 ns ramp ends
+  at 3 us instead of 5 us, 1.48 us after the latest READY (ss_cold), and
+  its error there equals the error at 5 us to 0.1 uV at every corner
+  (0.4297, 0.0763 and 0.1095 mV at ff_hot, ss_cold and tt). The 10 us
+  ramps end at 12 us instead of 13 us. READY rises at 8.1 to 10.1 us and
+  the error at 12 us equals that at 13 us at every corner. With IBIAS
+  missing, a BIASOK that rose before 11 us, 0.9 us after the ramp ends,
+  would still show as READY within the run, against 12 us before.
+- Frame: the staircase starts at 2.0 us (0.44 us after the latest READY)
+  and its steps last 0.5 us instead of 0.8 us. A 1 V step settles to 0.1 %
+  within 450 ns at every corner, so the shorter steps test the tracking
+  harder. The track error is 0.3422, 0.2188 and 1.335 mV at tt, ss_cold and
+  ff_hot, against 0.3423, 0.2191 and 1.335 mV.
+- Runt: the 0.7, 1, 2 and 3 ns pulses come 0.35 us apart during the count
+  that the 0.5 ns pulse restarts, each after FASTCHG has fallen again, and
+  must leave OUT within 0.1 % with no READY to drop. They moved OUT by
+  0.028 to 0.032 %, against 0.025 to 0.027 % after READY before. This
+  bench no longer sees READY fall for those four widths. pd_pulse_seq
+  sees whole resets after READY for widths up to 1 ns, and wider pulses
+  set the same latch.
+- pd_pulse: the clock stops after 50 cycles instead of 90, and the first
+  pulse comes at 1.3 us with FASTCHG low and OUT settled, which the bench
+  now checks in place of READY. In R6 OUT moved 0.016 to 0.022 % and the
+  fault pd_pulse_core_on_seq still failed the row with 5 misses at every
+  corner.
+- Powered-down current: the quiet and the clocked circuit have a deck each
+  (pdcurrent_clk.sp, stretch row ``pd_current_clock`` without a limit), at
+  159.63 and 3505.6 nA as before.
+- Stability: the tail currents come from a 200 us ramp, as in the overlap
+  bench, in place of a 181-point DC sweep; the overlap at ss_cold is 663 mV
+  against 660 mV on the old 10 mV grid.
+
+R6 passed with every row met, in 20.3 min wall and 122 min of CPU, no
+better than the run of 244a4b2 by those figures. The speed of this machine
+did not stay put, though: a fixed copy of the runt deck at tt, 1.2 us long,
+took 35.5 s of CPU alone an hour before the run of 244a4b2 and 56 to 61 s
+alone just after R6. Timed from the run folders, the unchanged wake and
+wake_trip benches took 1.44 times as long in R6 as before, while the
+changed benches took about as long or less in all (runt 19.6 against 21.1
+min, the start-up decks 32.0 against 31.7, frame 12.0 against 13.4,
+pd_pulse 3.3 against 5.3). Divided by that 1.44, the benches of R6 come to
+some 78 min of CPU against 110; this is an estimate, not a measurement.

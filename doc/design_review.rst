@@ -234,7 +234,13 @@ fix and the bench or row that covers it.
 
 
 4. Review of the repairs E1 to E5
-==========================
+=================================
+
+The repairs were read and probed with short runs outside CI: the wake bench
+with IBIAS low or ramping, a slow brown-out on gpb_core, sub-nanosecond PD
+pulses on pd_buf and wake_seq, and a clean-clone CI run. Each fault found is
+listed below with its fix and the bench or row that covers it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26

@@ -7,7 +7,9 @@
 * follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
 * must then last 5 ns at ff_hot, and 6 ns or more at tt and ss_cold, before
 * any analog switch conducts, while 0.4 ns already drops READY. The second
-* trigger is regenerative, so PD_INT never rests part way up.
+* trigger is regenerative, but a sweep outside CI at tt found PD_INT resting
+* part way up for a pulse of about 6.5 ns, near its threshold; such a pulse
+* has reset the sequencer, so READY is already low.
 
 .subckt pd_buf PD PD_SEQ PD_INT VDD VSS
 

@@ -75,15 +75,15 @@ list (signoff/pending) says why each open row is open.
 | flow_hold_slack | at least 0 ns | 0.146 ns | fast | met | routed sequencer |
 | flow_violations | 0 | 0 | none | met | routed sequencer |
 | esd_channel_current (stretch) | at least 40 mA | 0.94 mA | ss_cold | missed | extracted core |
-| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 258.3 nA | ff_hot | missed | extracted core, run R5 |
+| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 159.6 nA | ff_hot | met | extracted core, run R6 |
 | offset_mean (stretch, 0.9 V, 30 samples) | none | -0.59 mV | tt | measured | extracted pairs |
 | offset_3sigma (stretch, 0.9 V, 30 samples) | none | -8.02 to 6.85 mV | tt | measured | extracted pairs |
 
-The pd_current figure comes from run R5, the clean-clone `.ci/run` on
-commit 7f909fe, after the pd_buf latch that makes every reset of the
-sequencer whole. Its minimum-length devices leak about 100 nA at ff_hot, so
-the stretch row is missed and listed in signoff/pending (it read 159.6 nA
-in R3, before the latch).
+The pd_current figure comes from run R6, the clean-clone `.ci/run` on
+commit ed238c6, with the pd_buf latch that makes every reset of the
+sequencer whole. The latch's devices that stand off with VDD across them in
+power-down are 0.5 um long, so it adds no measurable leakage (159.6 nA, as
+in R3 before the latch, design note 1.49).
 
 Every binding row keeps at least 10 % margin at its worst corner. The
 tightest are the model's agreement (13.5 % against 20 %), the phase margin
