@@ -11,12 +11,12 @@ gulpadbuffer runts and short pulses on PD while tracking
 * The 0.5 ns pulse meets READY high. The 0.7, 1, 2 and 3 ns pulses follow it
 * 0.35 us apart, during the count that it restarts, each once FASTCHG has
 * fallen again (ten CLK edges, about 0.21 us, after the reset), so the analog
-* blocks stand as they do after READY. With READY already low such a pulse has no READY to drop,
-* and it must leave OUT within 0.1 % outright, which no pulse that reached
-* an analog switch could do. A pulse that meets READY low and FASTCHG high
-* meets the macro still waking, proves nothing and counts as a miss. That
-* the sequencer resets wholly for such widths is the pd_pulse_seq bench's
-* part (design note 1.51).
+* blocks stand as they do after READY. With READY already low such a pulse
+* has no READY to drop, and it must leave OUT within 0.1 % outright, which no
+* pulse that reached an analog switch could do. A pulse that meets another
+* state than the one planned for it proves nothing and counts as a miss.
+* That the sequencer resets wholly for such widths is the pd_pulse_seq
+* bench's part (design note 1.51).
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice
@@ -77,7 +77,16 @@ save v(out) v(ready) v(xdut.fastchg) v(xdut.pd_int) v(xdut.xpdb.delay)
 tran 1n $&tend
 
 * one check a pulse
+* Each pulse is planned to meet READY high (after READY) or the count with
+* FASTCHG low (during the count), and a pulse that meets anything else
+* proves nothing and counts as a miss.
 let misses = 0
+foreach name runt065 runt100 pulse0n2 pulse0n5 runt125 runtvdd
+  let counting_$name = 0
+end
+foreach name pulse0n7 pulse1n pulse2n pulse3n
+  let counting_$name = 1
+end
 foreach name runt065 runt100 pulse0n2 pulse0n5 pulse0n7 pulse1n pulse2n pulse3n runt125 runtvdd
   let before = t_$name - 5n
   let after = t_$name + window
@@ -97,21 +106,25 @@ foreach name runt065 runt100 pulse0n2 pulse0n5 pulse0n7 pulse1n pulse2n pulse3n 
   echo "ready_fell_$name = $&fell"
   echo "fastchg_rose_$name = $&reset_seen"
 
-  if ready_pre_$name gt $&half
-    * after READY: READY falls, or OUT stays in its band
-    if (fell eq 0) and (error_pct gt 0.1)
+  if counting_$name
+    * during the count: READY low and FASTCHG low, and OUT stays in its band
+    if (ready_pre_$name gt $&half) or (fastchg_pre_$name gt $&half)
+      echo "$name does not meet the count with FASTCHG low"
       let misses = misses + 1
-    end
-  else
-    if fastchg_pre_$name lt $&half
-      * during the count, FASTCHG low: OUT stays in its band
+    else
       if error_pct gt 0.1
         let misses = misses + 1
       end
-    else
-      * READY low and FASTCHG high: the macro is still waking
-      echo "READY low and FASTCHG high before $name"
+    end
+  else
+    * after READY: READY falls, or OUT stays in its band
+    if ready_pre_$name lt $&half
+      echo "READY is low before $name"
       let misses = misses + 1
+    else
+      if (fell eq 0) and (error_pct gt 0.1)
+        let misses = misses + 1
+      end
     end
   end
 end

@@ -190,8 +190,10 @@ fix and the bench or row that covers it.
        of 0.5 ns, and the analog switches need 5 ns or more (design notes
        1.29 to 1.31).
      - ``runt`` bench at every corner, with 10 ns runts and full-height
-       pulses of 0.2 to 3 ns, row ``pd_runt``. ``pd_pulse`` bench, row
-       ``pd_pulse_out``, planted fault ``pd_pulse_core_on_seq``
+       pulses of 0.2 to 3 ns, those of 0.7 to 3 ns during the count with
+       FASTCHG low, where OUT must stay within 0.1 % (design note 1.51),
+       row ``pd_runt``. ``pd_pulse`` bench, row ``pd_pulse_out``, planted
+       fault ``pd_pulse_core_on_seq``
    * - E2
      - The summing stage's top sources carried the tail current, so a fully
        steered NMOS pair starved the output branch. The falling slew was
