@@ -759,9 +759,10 @@ aimed at.
 1.51 CI over its time
 ---------------------
 
-On a clean clone of commit 244a4b2, with nothing else running, ``.ci/run``
-took 20.9 min wall and 122 min of CPU (user plus system), against 20 and
-100. Timed from the run folders, the whole-circuit benches took 110 min of
+On a clean clone of commit 244a4b2, ``.ci/run`` took 20.9 min wall and
+122 min of CPU (user plus system), against 20 and 100, while the short
+experiments below shared the machine for part of the run (up to six ngspice
+runs at a time). Timed from the run folders, the whole-circuit benches took 110 min of
 it: runt 21, wake 16, frame 13, the three start-up decks 32, pd_pulse_seq 9,
 pd_pulse 5, and the model command another 8 over its four runs.
 
