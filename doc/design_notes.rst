@@ -836,3 +836,12 @@ changed benches took about as long or less in all (runt 19.6 against 21.1
 min, the start-up decks 32.0 against 31.7, frame 12.0 against 13.4,
 pd_pulse 3.3 against 5.3). Divided by that 1.44, the benches of R6 come to
 some 78 min of CPU against 110; this is an estimate, not a measurement.
+
+R7, the clean-clone ``.ci/run`` of commit 33a068e, passed in 23.3 min wall
+and 139 min of CPU. A 0.4 us copy of the same runt deck took 16 to 25 s
+alone over the hour before it (24.4 s just before, 18.6 s just after), and
+the unchanged benches took 1.1 (pd_pulse_seq) to 1.6 (wake) times as long
+as in the run of 244a4b2, so no single factor brings R7 back to that
+machine speed. The aim of 20 min and 100 min is not shown by either run,
+and stays open.
+
