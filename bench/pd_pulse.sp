@@ -11,8 +11,8 @@ gulpadbuffer short full-height pulses on PD while tracking
 * The clock stops after 50 cycles (1.0 us). FASTCHG falls 0.42 to 0.62 us
 * after the release at 0.2 us, and OUT settles within 0.1 % 0.37 to 0.77 us
 * after it (wake bench at the three corners), so the first pulse comes at
-* 1.3 us with the count frozen short of READY. The later pulses meet the sequencer
-* reset and FASTCHG high. The same widths meet FASTCHG low with the clock
+* 1.3 us with the count frozen short of READY. The later pulses meet the
+* sequencer reset and FASTCHG high. The same widths meet FASTCHG low with the clock
 * running in the runt bench; this short deck is the one that the fault
 * pd_pulse_core_on_seq is aimed at (design note 1.51).
 

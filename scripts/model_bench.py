@@ -110,13 +110,13 @@ def pad_levels(vdd):
     return [PAD_EDGE, PAD_MIDDLE, round(vdd - PAD_EDGE, 6)]
 
 
-def sweep_control(celsius, columns, prefix):
-    """DC pad sweeps, one a temperature, each written to PREFIX_T.dat."""
-    lines = []
+def sweep_control(celsius, columns, prefix, start, top, step):
+    """Control block of DC pad sweeps, one a temperature, each written to PREFIX_T.dat."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for temperature in celsius:
-        lines += [f"option temp={temperature}", "dc VSWEEP {start} {top} {step}",
+        lines += [f"option temp={temperature}", f"dc VSWEEP {start} {top} {step}",
                   f"wrdata {prefix}_{temperature}.dat {' '.join(columns)}"]
-    return lines
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def run_clamp_leakage(env, folder):
@@ -139,10 +139,8 @@ xp padp vdd clamp_p
 
 """
     celsius = sorted(set(FIT_CELSIUS + [SPARE_CELSIUS]))
-    lines = sweep_control(celsius, ["v(sweep)", "i(vclampn)", "i(vclampp)"], "clamps")
-    lines = [line.format(start=0, top=env["vdd"], step=SWEEP_STEP) for line in lines]
-    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    body += "\n".join(lines) + "\n.endc\n.end\n"
+    body += sweep_control(celsius, ["v(sweep)", "i(vclampn)", "i(vclampp)"], "clamps",
+                          0, env["vdd"], SWEEP_STEP)
     model_decks.run("clamps", transistor_deck("clamp leakage over temperature", env, body), folder)
     clamps = model_params.clamp_leakage_files(
         [folder / f"clamps_{temperature}.dat" for temperature in FIT_CELSIUS], FIT_CELSIUS,
@@ -157,10 +155,8 @@ XDUT pad out ibias pd fc biasok vdd 0 gpb_core
 """
     celsius = [PAD_CELSIUS, SPARE_CELSIUS]
     levels = pad_levels(env["vdd"])
-    lines = sweep_control(celsius, ["v(sweep)", "i(vcore)"], "core_pad")
-    lines = [line.format(start=levels[0], top=levels[-1], step=CORE_STEP) for line in lines]
-    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    body += "\n".join(lines) + "\n.endc\n.end\n"
+    body += sweep_control(celsius, ["v(sweep)", "i(vcore)"], "core_pad",
+                          levels[0], levels[-1], CORE_STEP)
     model_decks.run("core_pad", transistor_deck("gpb_core pad current at the levels", env, body),
                     folder)
     transistor = {temperature: model_params.pad_current_file(
@@ -179,10 +175,8 @@ NDUT pad out ibias pd fc biasok vdd 0 {MODEL_NAME}
 
 """
     celsius = [PAD_CELSIUS, SPARE_CELSIUS]
-    lines = sweep_control(celsius, ["v(sweep)", "i(vcore)"], "model_pad")
-    lines = [line.format(start=0, top=env["vdd"], step=SWEEP_STEP) for line in lines]
-    body += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    body += "\n".join(lines) + "\n.endc\n.end\n"
+    body += sweep_control(celsius, ["v(sweep)", "i(vcore)"], "model_pad",
+                          0, env["vdd"], SWEEP_STEP)
     deck = (f"pad current, model\n.include {env['SIGNOFF_HEADER']}\n"
             f".include {MODEL_CARD}\n\n{body}")
     model_decks.run("model_pad", deck, folder)
