@@ -842,6 +842,9 @@ and 139 min of CPU. A 0.4 us copy of the same runt deck took 16 to 25 s
 alone over the hour before it (24.4 s just before, 18.6 s just after), and
 the unchanged benches took 1.1 (pd_pulse_seq) to 1.6 (wake) times as long
 as in the run of 244a4b2, so no single factor brings R7 back to that
-machine speed. The aim of 20 min and 100 min is not shown by either run,
-and stays open.
+machine speed. R8, the clean-clone ``.ci/run`` of commit 4d41d7a (the
+model bench's sweep decks assembled by one function, unchanged byte for
+byte), passed in 21.9 min wall and 129 min of CPU, with the 0.4 us copy at
+18.0 s before and 16.8 s after. The aim of 20 min and 100 min is not shown
+by any of these runs, and stays open.
 

@@ -125,16 +125,17 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On the clean clone of commit 33a068e (run R7, 2026-12-24), `.ci/run`
-passed in 23.3 min wall and 139 min of CPU (user plus system, from `time`)
+On the clean clone of commit 4d41d7a (run R8, 2026-12-24), `.ci/run`
+passed in 21.9 min wall and 129 min of CPU (user plus system, from `time`)
 on 8 cores, with every configuration at SIGNOFF PASS but pair_p, OPEN on
-its listed row. That is over the aim of 20 min wall and 100 min of CPU,
+its listed row (R7, on commit 33a068e, took 23.3 and 139 min). That is over the aim of 20 min wall and 100 min of CPU,
 and it does not show the aim met. The machine ran slower during R7 than
 during the run of commit 244a4b2 (20.9 min and 122 min), before the cuts: a
 fixed 1.2 us copy of the runt deck at tt took 35.5 s of CPU alone before
 that run and 56 to 61 s alone after R6, a 0.4 us copy took 16 to 25 s over
-the hour up to R7, and the benches that had not changed took 1.1 to 1.6
-times as long in R7 as in that run. Design note 1.51 gives the cuts made since, bench by bench. Most
+the hour up to R7 (18.0 s just before R8 and 16.8 s just after), and the
+benches that had not changed took 1.1 to 1.6 times as long in R7 as in that
+run. Design note 1.51 gives the cuts made since, bench by bench. Most
 of what remains is the wake, runt, frame and 10 us start-up benches,
 because each CLK edge costs a fraction of a second of CPU on the
 sequencer's kit cells.
