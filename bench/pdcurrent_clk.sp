@@ -4,8 +4,8 @@ powered-down supply current, clock running
 * ============================================================================
 * The powered-down current is specified with CLK held low (pdcurrent.sp).
 * This deck gives it with the clock running, as the datasheet also does.
-* The sequencer is held in reset, so its synchroniser and clock gate are what
-* CLK drives.
+* The sequencer is held in reset, so CLK drives the input of its clock stop
+* alone.
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice

@@ -462,9 +462,10 @@ its worst figure over the corners and where it was taken.
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
-CLK running during power-down the supply current is 3.5 uA at ff_hot
-(``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit),
-because the synchroniser and the clock gate still see CLK.
+CLK running during power-down the supply current is 160.7 nA at ff_hot
+(``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit,
+``signoff sim`` on the schematic), because CLK reaches only the input of the
+sequencer's clock stop.
 
 The project holds the design to the rows below as well. Those of
 signoff/gulpadbuffer.toml come from R3, except the start-up rows,
@@ -880,8 +881,9 @@ worst step on the model is 0.10 to 1.60 V at ss_cold, which settles in
 
 wake_seq (rtl/wake_seq.sv) is reset asynchronously while PD is high or
 BIASOK is low. The release passes a two-stage synchroniser, after which a
-counter runs on a clock gated by the kit cell ``sky130_fd_sc_hd__dlclkp_1``.
-The counts are parameters, set as follows.
+counter runs. Every flop is clocked through the kit cell
+``sky130_fd_sc_hd__or3b_1``, which holds the sequencer clock high in reset
+and once READY is high. The counts are parameters, set as follows.
 
 .. list-table::
    :header-rows: 1
@@ -898,8 +900,11 @@ The counts are parameters, set as follows.
      - READY rises 45 counted cycles after the release, 47 or 48 CLK edges
        after BIASOK
 
-The clock gate stops the counter in reset and after READY, so only the
-synchroniser and the gate see CLK then. N_READY is 45 rather than the 75 of
+In power-down and while the buffer tracks, CLK therefore reaches one gate
+input alone. READY rises shortly after a CLK rising edge, while CLK is still
+high, so stopping the clock makes no edge. A reset reaches the flops before
+the clock edge that it causes. The same counts were met through a latch
+clock gate before (design note 1.52). N_READY is 45 rather than the 75 of
 the first plan, because OUT is within 0.1 % about 620 ns after the release
 at ss_cold and READY at 1.7 us left a miscount unseen by any row
 (doc/design_review.rst, D5). READY now rises at 1.1 us.

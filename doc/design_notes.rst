@@ -848,3 +848,65 @@ byte), passed in 21.9 min wall and 129 min of CPU, with the 0.4 us copy at
 18.0 s before and 16.8 s after. The aim of 20 min and 100 min is not shown
 by any of these runs, and stays open.
 
+
+1.52 Sequencer clock in power-down and while tracking
+-----------------------------------------------------
+
+The synchroniser and the latch clock gate of wake_seq took every CLK edge,
+in power-down and after READY as well as during the count. With PD high and
+CLK running, the macro drew 3505.6 nA at ff_hot against 159.6 nA with CLK
+low (``pdcurrent_clk`` and ``pdcurrent``, R6). The same idle edges carried
+much of the cost of the whole-circuit benches in ngspice (note 1.51).
+
+The kit cell ``sky130_fd_sc_hd__or3b_1`` now holds the sequencer clock high
+in reset and once READY is high, and every flop runs on that clock. The
+counter advances while ``released`` is high instead of through a clock
+gate, so the latch gate is gone. The stop makes no edge of its own. READY
+rises shortly after a CLK rising edge, while CLK is still high. A reset
+raises the clock only after it has reached the flops, and the pd_buf latch
+makes every reset last more than a nanosecond (note 1.47). The counts are
+unchanged.
+
+On the schematic, with ``signoff sim`` at one corner each, the clocked
+powered-down current is 160.7 nA at ff_hot. The wake bench at tt gives the
+same wake-up (1240.6 ns, 47 edges from BIASOK), and the tracking current is
+143.6 uA against 144.9 uA. ``pd_pulse_seq`` at tt counts no partial reset
+and no miss in 21 pulses. The logic bench passes on the RTL and on the
+kit-cell netlist. The stock flow routes the block with no violation, and
+the slack is 13.40 ns (setup) and 0.642 ns (hold) at the slow corner and
+15.00 ns and 0.161 ns at the fast corner.
+
+The cost was measured outside CI on copies of the tt run folders of R8,
+with the sequencer netlist edited by hand to the same clock (a stop, and
+the counter on the stopped clock). ngspice counted these transient
+iterations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench at tt
+     - Latch gate
+     - Clock stop
+   * - wake
+     - 42,880
+     - 30,436
+   * - frame
+     - 107,691
+     - 67,192
+   * - startup_nobias
+     - 114,702
+     - 54,041
+   * - runt
+     - 155,077
+     - 123,395
+
+A counted edge costs about 350 iterations and a stopped one about 80, most
+of which the breakpoints of the pulse source cause. A counted edge through
+the latch gate cost about 475, because the gated clock switched after CLK
+and needed time steps of its own. The number of flops on the clock made no
+difference, since all of them switch within the same steps. A clock source
+shaped by a hyperbolic tangent, without breakpoints, was tried with the
+stop in front of the latch gate. It cut startup_nobias from 131 to 77 s of
+CPU, where every edge is stopped, but the wake bench took 17 % more
+iterations with it, so the pulse source stays.

@@ -1,5 +1,5 @@
 // ============================================================================
-//  wake_seq.sv    wake-up sequencer with its own clock gate
+//  wake_seq.sv    wake-up sequencer with its own clock stop
 // ============================================================================
 
 module wake_seq #(
@@ -23,16 +23,28 @@ module wake_seq #(
         $error("wake_seq: READY must rise within 100 cycles of the reset release");
 
     logic                   reset_n;
+    logic                   sequencer_clock;
     logic [SYNC_STAGES-1:0] sync;
     logic                   released;
-    logic                   count_enable;
-    logic                   gated_clock;
     logic [WIDTH-1:0]       count;
 
     assign reset_n = BIASOK & ~PD;
 
+    // Clock stop
+    // The flops see CLK only from the reset release until READY, so the
+    // sequencer draws no clock power in power-down or while the buffer tracks.
+    // The stop holds its output high. READY rises just after a rising edge,
+    // while CLK is still high, and a reset reaches the flops before the clock
+    // that it raises, so the stop never makes an edge that counts.
+    sky130_fd_sc_hd__or3b_1 clock_stop (
+        .A   (CLK),
+        .B   (READY),
+        .C_N (reset_n),
+        .X   (sequencer_clock)
+    );
+
     // Reset-release synchroniser
-    always_ff @(posedge CLK or negedge reset_n)
+    always_ff @(posedge sequencer_clock or negedge reset_n)
         if (!reset_n)
             sync <= '0;
         else
@@ -40,28 +52,14 @@ module wake_seq #(
 
     assign released = sync[SYNC_STAGES-1];
 
-    // Counter clock gate
-    assign count_enable = released & ~READY;
-
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .CLK  (CLK),
-        .GATE (count_enable),
-        .GCLK (gated_clock)
-    );
-
     // Counter and outputs
-    // The counter leaves reset asynchronously to its clock. This is safe because
-    // the gate holds the clock off until the synchroniser has released.
-    always_ff @(posedge gated_clock or negedge reset_n)
+    always_ff @(posedge sequencer_clock or negedge reset_n)
         if (!reset_n) begin
             count   <= '0;
             FASTCHG <= 1'b1;
             READY   <= 1'b0;
-        end else begin
-            // Counting only while released keeps D equal to Q when the reset
-            // lifts, so the kit's flip-flop models stay known at gate level
-            // even if the gated clock is still unknown then.
-            count <= count + WIDTH'(released);
+        end else if (released) begin
+            count <= count + 1'b1;
             if (count == WIDTH'(N_FAST - 1))
                 FASTCHG <= 1'b0;
             if (count == WIDTH'(N_READY - 1))
