@@ -872,9 +872,13 @@ powered-down current is 160.7 nA at ff_hot. The wake bench at tt gives the
 same wake-up (1240.6 ns, 47 edges from BIASOK), and the tracking current is
 143.6 uA against 144.9 uA. ``pd_pulse_seq`` at tt counts no partial reset
 and no miss in 21 pulses. The logic bench passes on the RTL and on the
-kit-cell netlist. The stock flow routes the block with no violation, and
-the slack is 13.40 ns (setup) and 0.642 ns (hold) at the slow corner and
-15.00 ns and 0.161 ns at the fast corner.
+kit-cell netlist. The stock flow's clock tree synthesis first hung a dummy
+load (an inverter with an open output) on the stopped clock, and the final
+report then stopped at its image step after error GUI-0111 and never
+exited, in two runs. The flow now runs clock tree synthesis with the stock
+arguments and ``-dont_use_dummy_load`` (flow/config.mk). It routes the
+block with no violation, and the slack is 13.42 ns (setup) and 0.642 ns
+(hold) at the slow corner and 15.00 ns and 0.161 ns at the fast corner.
 
 The cost was measured outside CI on copies of the tt run folders of R8,
 with the sequencer netlist edited by hand to the same clock (a stop, and

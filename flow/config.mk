@@ -27,6 +27,14 @@ export FAST_LIB_FILES    = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # ----------------------------------------------------------------------------
+#  Clock tree
+# ----------------------------------------------------------------------------
+# The stock arguments, without dummy loads. A dummy load on the stopped
+# clock is an inverter with an open output, and the final report's image
+# step stops on it (GUI-0111) and never exits.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# ----------------------------------------------------------------------------
 #  Floorplan
 # ----------------------------------------------------------------------------
 export DIE_AREA  = 0 0 80 80
