@@ -171,7 +171,7 @@ after the release. The diagram below shows one wake-up with the pad at
      OUT     0 V :  slews to 1.4 V and settles on the filtered bias :  to 0 V
                  :          : 2 + 8 CLK  :   37 CLK              :
 
-The times below come from the ``wake`` bench of run R3 (section 5), on the
+The times below come from the ``wake`` bench of run R9 (section 5), on the
 whole circuit (drawn core extracted, the other blocks and the sequencer's
 kit cells as schematic), with IBIAS at 10 uA. Each time counts from the PD
 release.
@@ -209,13 +209,13 @@ release.
      - 47
      - 47
    * - Supply current while counting, IBIAS counted
-     - 153.2 uA
-     - 134.7 uA
-     - 178.1 uA
+     - 152.8 uA
+     - 134.5 uA
+     - 177.4 uA
    * - Supply current while tracking, IBIAS counted
-     - 144.9 uA
-     - 127.4 uA
-     - 167.8 uA
+     - 143.6 uA
+     - 126.2 uA
+     - 165.0 uA
    * - IBIAS while powered down
      - 2 pA
      - 2 pA
@@ -320,6 +320,12 @@ tables as follows.
        whose benches changed: start-up, frame, runt and pd_pulse. The
        frame errors, the start-up figures and the BIASOK supply read as in
        R3 to the digits given here.
+   * - R9
+     - ``.ci/run`` on a clean clone of commit 29eac25 (2026-12-24), with
+       the sequencer clock stopped in reset and after READY (design note
+       1.52), for the supply currents, the sequencer's logic and flow
+       rows and the wake-up times of section 4. Every other row of the
+       table below reads as in R3 or R6 to the digits given here.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -394,10 +400,10 @@ its worst figure over the corners and where it was taken.
      - R3
    * - Active supply current, typical, IBIAS counted
      - at most 250 uA
-     - 153.2 uA
+     - 152.8 uA
      - tt
      - extracted core
-     - R3
+     - R9
    * - Whole circuit through a frame, typical
      - at most 5 mV
      - 0.34 mV
@@ -421,31 +427,31 @@ its worst figure over the corners and where it was taken.
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R3
+     - R9
    * - Outputs unknown after reset
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R3
+     - R9
    * - Setup slack, slow and fast, 5 % derate
      - at least 0 ns
-     - 12.94 ns
+     - 13.42 ns
      - slow
      - routed sequencer
-     - R3
+     - R9
    * - Hold slack, slow and fast, 5 % derate
      - at least 0 ns
-     - 0.146 ns
+     - 0.161 ns
      - fast
      - routed sequencer
-     - R3
+     - R9
    * - Routing violations
      - 0
      - 0
      - none
      - routed sequencer
-     - R3
+     - R9
    * - Peak clamp channel current, 100 V through 1.5 kohm (stretch)
      - at least 40 mA
      - 0.94 mA, missed
@@ -454,18 +460,19 @@ its worst figure over the corners and where it was taken.
      - R3
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
-     - 159.6 nA
+     - 159.3 nA
      - ff_hot
      - extracted core
-     - R6
+     - R9
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
 CLK running during power-down the supply current is 160.7 nA at ff_hot
 (``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit,
-``signoff sim`` on the schematic), because CLK reaches only the input of the
-sequencer's clock stop.
+R9), because CLK reaches only the input of the sequencer's clock stop. It
+was 3505.6 nA in R6, when the synchroniser and a latch clock gate took
+every edge.
 
 The project holds the design to the rows below as well. Those of
 signoff/gulpadbuffer.toml come from R3, except the start-up rows,
@@ -922,7 +929,7 @@ BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
 reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
 BIASOK from power-up and counts the outputs at X or Z after reset. Both run
 in Icarus through scripts/logic_bench.py, which is the ``logic`` bench. The
-figures below come from run R3 (section 5).
+figures below come from run R9 (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -953,8 +960,9 @@ Timing is taken at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners with a 20 ns clock and a 5 % early and late derate
 on cells and wires. PD and BIASOK are asynchronous, so their recovery is
 bounded by one period and their removal is not timed. The ``flow`` bench
-reads the figures below from the reports of ``make flow``, in run R3
-(section 5), for the routed netlist.
+reads the figures below from the reports of ``make flow``, in run R9
+(section 5), for the routed netlist. Clock tree synthesis runs without
+dummy loads (design note 1.52).
 
 .. list-table::
    :header-rows: 1
@@ -964,17 +972,18 @@ reads the figures below from the reports of ``make flow``, in run R3
      - Slow
      - Fast
    * - Setup slack
-     - 12.94 ns
-     - 14.84 ns
+     - 13.42 ns
+     - 15.00 ns
    * - Hold slack
-     - 0.604 ns
-     - 0.146 ns
+     - 0.642 ns
+     - 0.161 ns
    * - Routing violations
      - 0
      - 0
 
-The block holds 27 cells (405 um2 of cell area, 9 ``dfrtp``, one ``dfstp``
-and the clock gate) in a 60 um square core.
+The project's synthesis maps the block to 29 cells (386.6 um2 of cell area,
+9 ``dfrtp``, one ``dfstp`` and the ``or3b`` clock stop), and the routed
+netlist holds 41 cells with the clock tree, in a 60 um square core.
 
 9. Layout
 =========

@@ -846,7 +846,55 @@ machine speed. R8, the clean-clone ``.ci/run`` of commit 4d41d7a (the
 model bench's sweep decks assembled by one function, unchanged byte for
 byte), passed in 21.9 min wall and 129 min of CPU, with the 0.4 us copy at
 18.0 s before and 16.8 s after. The aim of 20 min and 100 min is not shown
-by any of these runs, and stays open.
+by any of these runs.
+
+R9, the clean-clone ``.ci/run`` of commit 29eac25 with the sequencer clock
+stop of note 1.52, passed in 15.9 min wall and 89.0 min of CPU, with every
+row met. The 0.4 us copy took 24.7 s just before it and 13.8 s just after,
+so the machine's speed changed during the run, and the margin to 100 min
+is smaller on a slow machine. Timed from the run folders, the benches took
+the following CPU, in seconds, in R8 and R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench, all runs
+     - R8
+     - R9
+   * - wake
+     - 1399
+     - 1029
+   * - runt
+     - 1235
+     - 840
+   * - startup_medium
+     - 865
+     - 514
+   * - frame
+     - 778
+     - 487
+   * - pd_pulse_seq
+     - 589
+     - 443
+   * - startup_nobias
+     - 854
+     - 428
+   * - startup
+     - 319
+     - 255
+   * - wake_trip
+     - 312
+     - 215
+   * - pd_pulse
+     - 269
+     - 136
+   * - pdcurrent_clk
+     - 82
+     - 25
+
+The spec check took 639 s of wall against 952 s, and the planted faults
+183 s against 209 s.
 
 
 1.52 Sequencer clock in power-down and while tracking

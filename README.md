@@ -47,7 +47,10 @@ The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
 The figures come from one run of `signoff run signoff/gulpadbuffer.toml`
-on commit a7c5300 (2026-12-23), called R3 in the datasheet. In it the drawn
+on commit a7c5300 (2026-12-23), called R3 in the datasheet, except the
+rows that name another run. R9 is the clean-clone `.ci/run` of commit
+29eac25, with the sequencer clock stopped in reset and after READY. In each
+run the drawn
 core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted
 by Magic and every other block as its schematic. IBIAS comes from VDD
 through a PMOS mirror of kit devices in the whole-circuit benches, so the
@@ -65,25 +68,26 @@ list (signoff/pending) says why each open row is open.
 | startup | at most 10 mV | 0.43 mV | ff_hot | met | extracted core |
 | wake_time | at most 2000 ns | 1360.9 ns | ss_cold | met | extracted core |
 | wake_ready_error | at most 0.1 % | 0.0001 % | ff_hot | met | extracted core |
-| idd_active (IBIAS counted) | at most 250 uA | 153.2 uA | tt | met | extracted core |
+| idd_active (IBIAS counted) | at most 250 uA | 152.8 uA | tt | met | extracted core, run R9 |
 | frame_typical | at most 5 mV | 0.34 mV | tt | met | extracted core |
 | frame_corners | at most 5 mV | 1.34 mV | ff_hot | met | extracted core |
 | model_agreement | at most 20 % | 13.5 % | ss_cold | met | model against extracted core |
-| logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist |
-| logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist |
-| flow_setup_slack | at least 0 ns | 12.94 ns | slow | met | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.146 ns | fast | met | routed sequencer |
-| flow_violations | 0 | 0 | none | met | routed sequencer |
+| logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist, run R9 |
+| logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist, run R9 |
+| flow_setup_slack | at least 0 ns | 13.42 ns | slow | met | routed sequencer, run R9 |
+| flow_hold_slack | at least 0 ns | 0.161 ns | fast | met | routed sequencer, run R9 |
+| flow_violations | 0 | 0 | none | met | routed sequencer, run R9 |
 | esd_channel_current (stretch) | at least 40 mA | 0.94 mA | ss_cold | missed | extracted core |
-| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 159.6 nA | ff_hot | met | extracted core, run R6 |
+| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 159.3 nA | ff_hot | met | extracted core, run R9 |
 | offset_mean (stretch, 0.9 V, 30 samples) | none | -0.59 mV | tt | measured | extracted pairs |
 | offset_3sigma (stretch, 0.9 V, 30 samples) | none | -8.02 to 6.85 mV | tt | measured | extracted pairs |
 
-The pd_current figure comes from run R6, the clean-clone `.ci/run` on
-commit ed238c6, with the pd_buf latch that makes every reset of the
-sequencer whole. The latch's devices that stand off with VDD across them in
-power-down are 0.5 um long, so it adds no measurable leakage (159.6 nA, as
-in R3 before the latch, design note 1.49).
+The pd_buf latch makes every reset of the sequencer whole. Its devices
+that stand off with VDD across them in power-down are 0.5 um long, so it
+adds no measurable leakage (159.6 nA in R6, as in R3 before the latch,
+design note 1.49). With CLK running in power-down the current is 160.7 nA
+in R9, against 3505.6 nA in R6, because one gate now stops the sequencer
+clock in reset and after READY (design note 1.52).
 
 Every binding row keeps at least 10 % margin at its worst corner. The
 tightest are the model's agreement (13.5 % against 20 %), the phase margin
@@ -125,20 +129,18 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On the clean clone of commit 4d41d7a (run R8, 2026-12-24), `.ci/run`
-passed in 21.9 min wall and 129 min of CPU (user plus system, from `time`)
+On the clean clone of commit 29eac25 (run R9, 2026-12-24), `.ci/run`
+passed in 15.9 min wall and 89.0 min of CPU (user plus system, from `time`)
 on 8 cores, with every configuration at SIGNOFF PASS but pair_p, OPEN on
-its listed row (R7, on commit 33a068e, took 23.3 and 139 min). That is over the aim of 20 min wall and 100 min of CPU,
-and it does not show the aim met. The machine ran slower during R7 than
-during the run of commit 244a4b2 (20.9 min and 122 min), before the cuts: a
-fixed 1.2 us copy of the runt deck at tt took 35.5 s of CPU alone before
-that run and 56 to 61 s alone after R6, a 0.4 us copy took 16 to 25 s over
-the hour up to R7 (18.0 s just before R8 and 16.8 s just after), and the
-benches that had not changed took 1.1 to 1.6 times as long in R7 as in that
-run. Design note 1.51 gives the cuts made since, bench by bench. Most
-of what remains is the wake, runt, frame and 10 us start-up benches,
-because each CLK edge costs a fraction of a second of CPU on the
-sequencer's kit cells.
+its listed row. That is within the aim of 20 min wall and 100 min of CPU.
+The run before the sequencer's clock stop (R8, commit 4d41d7a) took 21.9
+and 129 min. The machine's speed varies through the day: a fixed 0.4 us
+copy of the runt deck at tt took 24.7 s of CPU alone just before R9 and
+13.8 s just after (16.8 to 18.0 s around R8), so the margin on a slow
+machine is smaller than these figures show. Design notes 1.51 and 1.52
+give the cuts bench by bench. Most of the time goes to the wake, runt,
+start-up and frame benches, because each counted CLK edge costs a fraction
+of a second of CPU on the sequencer's kit cells.
 
 `make test` does the same on a machine that is already set up. One bench
 at one corner runs with `make sim BENCH=settle CORNER=ss_cold`. These
