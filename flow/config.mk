@@ -31,7 +31,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # ----------------------------------------------------------------------------
 # The stock arguments, without dummy loads. A dummy load on the stopped
 # clock is an inverter with an open output, and the final report's image
-# step stops on it (GUI-0111) and never exits.
+# step stopped on it (GUI-0111) and did not exit in two runs.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # ----------------------------------------------------------------------------
