@@ -12,9 +12,9 @@ gulpadbuffer short full-height pulses on PD while tracking
 * after the release at 0.2 us, and OUT settles within 0.1 % 0.37 to 0.77 us
 * after it (wake bench at the three corners), so the first pulse comes at
 * 1.3 us with the count frozen short of READY. The later pulses meet the
-* sequencer reset and FASTCHG high. The same widths meet FASTCHG low with the clock
-* running in the runt bench; this short deck is the one that the fault
-* pd_pulse_core_on_seq is aimed at (design note 1.51).
+* sequencer reset and FASTCHG high. The same widths meet FASTCHG low with
+* the clock running in the runt bench; this short deck is the one that the
+* fault pd_pulse_core_on_seq is aimed at (design note 1.51).
 
 .include ../spice/gulpadbuffer.spice
 .include ibias_source.spice

@@ -50,9 +50,8 @@ The figures come from one run of `signoff run signoff/gulpadbuffer.toml`
 on commit a7c5300 (2026-12-23), called R3 in the datasheet, except the
 rows that name another run. R9 is the clean-clone `.ci/run` of commit
 29eac25, with the sequencer clock stopped in reset and after READY. In each
-run the drawn
-core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted
-by Magic and every other block as its schematic. IBIAS comes from VDD
+run the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated
+as extracted by Magic and every other block as its schematic. IBIAS comes from VDD
 through a PMOS mirror of kit devices in the whole-circuit benches, so the
 supply currents count it. Every row holds with IBIAS from 8 to 12 uA, and
 READY stays valid outside that range (datasheet, section 4). The pending
