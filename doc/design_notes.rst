@@ -896,6 +896,10 @@ the following CPU, in seconds, in R8 and R9.
 The spec check took 639 s of wall against 952 s, and the planted faults
 183 s against 209 s.
 
+R10, the clean-clone ``.ci/run`` of commit df3e4c4 (R9's circuits and
+benches, with documents and comments changed), passed in 13.9 min wall and
+78.4 min of CPU, with the 0.4 us copy at 13.6 s before and 13.5 s after.
+
 
 1.52 Sequencer clock in power-down and while tracking
 -----------------------------------------------------

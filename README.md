@@ -128,18 +128,19 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On the clean clone of commit 29eac25 (run R9, 2026-12-24), `.ci/run`
-passed in 15.9 min wall and 89.0 min of CPU (user plus system, from `time`)
+On a clean clone of commit df3e4c4 (run R10, 2026-12-24), `.ci/run`
+passed in 13.9 min wall and 78.4 min of CPU (user plus system, from `time`)
 on 8 cores, with every configuration at SIGNOFF PASS but pair_p, OPEN on
 its listed row. That is within the aim of 20 min wall and 100 min of CPU.
-The run before the sequencer's clock stop (R8, commit 4d41d7a) took 21.9
-and 129 min. The machine's speed varies through the day: a fixed 0.4 us
-copy of the runt deck at tt took 24.7 s of CPU alone just before R9 and
-13.8 s just after (16.8 to 18.0 s around R8), so the margin on a slow
-machine is smaller than these figures show. Design notes 1.51 and 1.52
-give the cuts bench by bench. Most of the time goes to the wake, runt,
-start-up and frame benches, because each counted CLK edge costs a fraction
-of a second of CPU on the sequencer's kit cells.
+R9, on commit 29eac25 with the same circuits and benches, took 15.9 and
+89.0 min, and R8, before the sequencer's clock stop, 21.9 and 129 min. The
+machine's speed varies through the day: a fixed 0.4 us copy of the runt
+deck at tt took 13.6 s of CPU alone just before R10 and 13.5 s just after,
+24.7 s just before R9 and 16.8 to 18.0 s around R8, so a slow machine has
+less margin than these figures show. Design notes 1.51 and 1.52 give the
+cuts bench by bench. Most of the time goes to the wake, runt, start-up and
+frame benches, because each counted CLK edge costs a fraction of a second
+of CPU on the sequencer's kit cells.
 
 `make test` does the same on a machine that is already set up. One bench
 at one corner runs with `make sim BENCH=settle CORNER=ss_cold`. These
