@@ -22,7 +22,7 @@ RFC    vdd fc 50
 VIN    in 0 0.9
 RIN    in inp 50
 
-XDUT inp out ibias pd fc biasok vdd 0 buffer
+XDUT inp out ibias pd pd fc biasok vdd 0 buffer
 CLOAD out 0 5p
 CBIASOK biasok 0 20f
 

@@ -27,7 +27,7 @@ RINJ     inj    0      10meg
 VINJ     inj    pad    0
 
 CLOAD    out    0      5p
-xdut pad out ibias pd fc biasok vdd 0 gpb_core
+xdut pad out ibias pd pd fc biasok vdd 0 gpb_core
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ SZAP     charge zap    ctl 0 zapswitch
 .model zapswitch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 RZAP     zap    pad    1.5k
 
-xdut pad out ibias pd fc biasok vdd 0 gpb_core
+xdut pad out ibias pd pd fc biasok vdd 0 gpb_core
 
 * clamp voltages, copied
 * A gate net that is not in the netlist leaves its copy's control node

@@ -25,7 +25,7 @@ VPAD     pads   0      pwl(0 0 10n 0 11n {vdd} 60n {vdd} 61n 0)
 RPAD     pads   pad    50
 
 CLOAD    out    0      5p
-xdut pad out ibias pd fc biasok vdd 0 gpb_core
+xdut pad out ibias pd pd fc biasok vdd 0 gpb_core
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ RPDON    pdson  pdon   50
 VFCON    fcson  0      0
 RFCON    fcson  fcon   50
 CLON     outon  0      5p
-xon  padon  outon  ibon  pdon  fcon  biasokon  vdd 0 gpb_core
+xon  padon  outon  ibon  pdon  pdon  fcon  biasokon  vdd 0 gpb_core
 
 * buffer off, fast charge held as in reset
 XIBOFF   iboff  vdd    ibias_source ibias={ibias}
@@ -35,7 +35,7 @@ RPDOFF   pdsoff pdoff  50
 VFCOFF   fcsoff 0      {vdd}
 RFCOFF   fcsoff fcoff  50
 CLOFF    outoff 0      5p
-xoff padoff outoff iboff pdoff fcoff biasokoff vdd 0 gpb_core
+xoff padoff outoff iboff pdoff pdoff fcoff biasokoff vdd 0 gpb_core
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ VFC    fc 0 0
 VIN    in 0 pwl(0 0 1u 0 {1u+tramp} {vdd} {2u+tramp} {vdd})
 RIN    in inp 50
 
-XDUT inp out ibias pd fc biasok vdd 0 buffer
+XDUT inp out ibias pd pd fc biasok vdd 0 buffer
 CLOAD out 0 5p
 
 .control

@@ -20,7 +20,7 @@ RFC    fc_in fc 50
 VIN    in 0 pwl(0 0.4 1u 0.4 1.001u 1.4 3u 1.4 3.001u 0.4 5u 0.4)
 RIN    in pad 50
 
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 CLOAD out 0 5p
 
 .control

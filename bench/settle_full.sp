@@ -22,7 +22,7 @@ RFC    fc_in fc 50
 VIN    in 0 pwl(0 {low} 1u {low} 1.001u {high} 3u {high} 3.001u {low} 5u {low})
 RIN    in pad 50
 
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 CLOAD out 0 5p
 
 .control

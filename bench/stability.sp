@@ -33,7 +33,7 @@ VFC    fc 0 0
 VIN    in 0 dc {vdd/2} pwl(0 0 1u 0 {1u+tramp} {vdd} {2u+tramp} {vdd})
 RIN    in inp 50
 
-XDUT inp inn out ibias pd fc biasok vdd 0 buffer_amp
+XDUT inp inn out ibias pd pd fc biasok vdd 0 buffer_amp
 VINJ out inn dc 0 ac 1
 CLOAD out 0 5p
 

@@ -19,7 +19,7 @@ RPD    low_in pd 50
 RFC    low_in fc 50
 VIN    in 0 0.9
 RIN    in pad 50
-XCORE  pad out ibias pd fc biasok vdd 0 gpb_core
+XCORE  pad out ibias pd pd fc biasok vdd 0 gpb_core
 CLOAD  out 0 5p
 
 .control

@@ -286,8 +286,17 @@ runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 and 0.5 ns
 with 0.1 ns edges either drop READY or leave OUT within 0.1 %, and
 full-height pulses of 0.7 to 3 ns that meet the count after such a reset
 leave OUT within 0.1 % (``runt`` bench, no miss at any corner). Pulses of
-0.5 ns or more reset the sequencer, while the analog switches need about
-5 ns at ff_hot and 6 ns or more elsewhere.
+0.5 ns or more reset the sequencer, while the analog switches need 5.5 ns
+at ff_hot, 6.7 ns at tt and 8.4 ns at ss_cold (pd_buf alone, outside CI).
+
+Every PD pulse that resets the sequencer also holds the BIASOK comparator in
+reset through PD_SEQ, so BIASOK falls before PD_SEQ releases and rises
+exactly once, after the copy of the PMOS line has charged its sense node
+again. Full-height pulses of 5, 7.5, 10, 20 and 50 ns during the count and
+of 7.5 ns after READY each give one BIASOK rise and no reset_n pulse
+shorter than 1 ns, and READY is never high while OUT is off by more than
+0.1 % (``pd_biasok`` bench, rows ``pd_biasok_rise``, ``pd_reset_runt`` and
+``pd_biasok_out``, every corner). BIASOK_RETURN_SENTENCE
 
 5. Electrical characteristics
 =============================

@@ -84,7 +84,7 @@ RPDON    pdson  pdon   50
 VFCON    fcson  0      0
 RFCON    fcson  fcon   50
 CLON     outon  0      5p
-xon  padon  outon  ibon  pdon  fcon  biasokon  vdd 0 gpb_core
+xon  padon  outon  ibon  pdon  pdon  fcon  biasokon  vdd 0 gpb_core
 
 * buffer off, fast charge held as in reset, IBIAS from a kit current source
 * because the macro takes none in power-down
@@ -94,7 +94,7 @@ RPDOFF   pdsoff pdoff  50
 VFCOFF   fcsoff 0      {vdd}
 RFCOFF   fcsoff fcoff  50
 CLOFF    outoff 0      5p
-xoff padoff outoff iboff pdoff fcoff biasokoff vdd 0 gpb_core
+xoff padoff outoff iboff pdoff pdoff fcoff biasokoff vdd 0 gpb_core
 
 """
     # 51 points: the worst current and the output range lie at the rails, and
@@ -150,7 +150,7 @@ xp padp vdd clamp_p
 VSWEEP   sweep  0      0
 VCORE    sweep  pad    0
 {model_decks.supplies()}CLOAD    out    0      {model_decks.LOAD}
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 
 """
     celsius = [PAD_CELSIUS, SPARE_CELSIUS]
@@ -193,7 +193,7 @@ IINJ   0      inj    pwl(0 40n 100n 40n 101n 1.04u)
 RINJ   inj    0      10meg
 VINJ   inj    pad    0
 CLOAD  out    0      5p
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 
 """
     body += model_decks.control(["save v(pad) i(VINJ)", "tran 1n 800n 0 1n"], "cpad.dat",
@@ -212,7 +212,7 @@ def run_closed_loop(env, folder):
     body += f"""\
 VIN    in     0      dc {LEVEL_EDGE} ac 1
 RIN    in     pad    50
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 CLOAD  out    0      {model_decks.LOAD}
 
 .control
@@ -238,7 +238,7 @@ def run_slew(env, folder):
     body = model_decks.supplies() + f"""\
 VIN    in     0      {source}
 RIN    in     pad    50
-XDUT pad out ibias pd fc biasok vdd 0 gpb_core
+XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core
 CLOAD  out    0      {model_decks.LOAD}
 
 """

@@ -7,7 +7,7 @@
 * FASTCHG shorts the filter resistors while the lines charge.
 
 
-.subckt bias IBIAS PD FASTCHG BIASOK TAILN TAILP VBP VBPC VBNC ABN ABP VDD VSS
+.subckt bias IBIAS PD PD_SEQ FASTCHG BIASOK TAILN TAILP VBP VBPC VBNC ABN ABP VDD VSS
 
 * control inverters
 * Regular Vt at L = 0.5 um, because an off LVT or minimum-length device
@@ -86,6 +86,6 @@ XMPD5 VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMPD6 VBNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ fed through 86 kohm, long L
 
 * bias-valid detector
-XOK VBP PD BIASOK VDD VSS biasok  $ senses a 1:1 copy of the PMOS line
+XOK VBP PD PD_SEQ BIASOK VDD VSS biasok  $ senses a 1:1 copy of the PMOS line
 
 .ends bias

@@ -2,7 +2,7 @@
 *  biasok.spice    bias-valid detector with supply threshold
 * ============================================================================
 
-.subckt biasok VBP PD BIASOK VDD VSS
+.subckt biasok VBP PD PD_SEQ BIASOK VDD VSS
 
 * ----------------------------------------------------------------------------
 *  Power-down inverter
@@ -11,6 +11,24 @@
 * while PD is high, and a thin-oxide LVT device leaks tens of nA there at ff_hot.
 XM1  PD_N PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ leaks pA when off
 XM2  PD_N PD VSS VSS sky130_fd_pr__nfet_01v8       w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ small gate load
+
+* ----------------------------------------------------------------------------
+*  Comparator reset
+* ----------------------------------------------------------------------------
+* HOLD is high while PD_SEQ or PD is high. PD_SEQ comes from the latch of
+* pd_buf, so every PD pulse that resets the sequencer, 1.3 ns long at least,
+* also resets the comparator: BIASOK falls within a fraction of a
+* nanosecond, before PD_SEQ can release, and SENSE is emptied. BIASOK then
+* rises again only once the copy has charged SENSE afresh, tens of ns after
+* the last release, so the later and slower PD_INT of a pulse near the
+* analog delay meets a comparator that is already reset. Driven from PD_INT
+* alone, BIASOK fell after PD_SEQ had released and rose twice.
+XMH1 HOLD_MID PD     VDD      VDD sky130_fd_pr__pfet_01v8 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ off in power-down, long L
+XMH2 HOLD_N   PD_SEQ HOLD_MID VDD sky130_fd_pr__pfet_01v8 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58   $ off in power-down, long L
+XMH3 HOLD_N   PD     VSS      VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ on in power-down
+XMH4 HOLD_N   PD_SEQ VSS      VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ fast entry from PD_SEQ
+XMH5 HOLD     HOLD_N VDD      VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ on in power-down, drives 20 fF fast
+XMH6 HOLD     HOLD_N VSS      VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58   $ off in power-down, long L
 
 * ----------------------------------------------------------------------------
 *  Reference current
@@ -51,14 +69,15 @@ XMKN SENSE_TOP PD_N SENSE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * its charge into SENSE. XC2 holds that step near 0.1 V, so XM13 stays off
 * while the reference that pulls BIAS_LOW up is still starting.
 XC2  SENSE    VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ about 0.5 pF, 48 ns with 96 kohm
+XMSE SENSE    HOLD     VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ empties XC2 within 1.3 ns of PD_SEQ
 XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ 96 kohm in two segments
 XRS2 SENSE_1  VSS      VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ segment
 XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three units, 1.5 times the reference
 XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
 XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
-XM12 BIAS_LOW PD_N     COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch
+XM12 BIAS_LOW HOLD_N   COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch
 XM13 COPY     SENSE    VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ trip device
-XM14 BIAS_LOW PD_N     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L keeps leakage low
+XM14 BIAS_LOW HOLD_N   VDD  VDD sky130_fd_pr__pfet_01v8   w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ sets BIAS_LOW within the shortest PD_SEQ
 
 * ----------------------------------------------------------------------------
 *  Supply comparator
@@ -84,15 +103,18 @@ XM21 SUPPLY_LOW PD_N        VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.
 *  Output logic
 * ----------------------------------------------------------------------------
 * VALID = NOR(BIAS_LOW, SUPPLY_LOW). The NMOS are LVT so that they win over
-* the PMOS leakage while the supply is still below one threshold. The output
-* PMOS is thick oxide, so BIASOK cannot follow a low supply up.
+* the PMOS leakage while the supply is still below one threshold. BIASOK is
+* NOR(VALID_N, HOLD), and its upper PMOS is thick oxide, so BIASOK cannot
+* follow a low supply up.
 XM22 NOR_MID BIAS_LOW   VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long L, two in series off in power-down
 XM23 VALID   SUPPLY_LOW NOR_MID VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ same as XM22
 XM24 VALID   BIAS_LOW   VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ LVT beats PMOS leakage
 XM25 VALID   SUPPLY_LOW VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same as XM24
 XM26 VALID_N VALID      VDD     VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.12  as=0.12  pd=1.42 ps=1.42   $ long L keeps leakage low
 XM27 VALID_N VALID      VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ LVT, as in the NOR
-XM28 BIASOK  VALID_N    VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ wide for the weaker thick oxide
+XM28 OK_MID  VALID_N    VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ wide for the weaker thick oxide
+XM30 BIASOK  HOLD       OK_MID  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ in series, little drop
 XM29 BIASOK  VALID_N    VSS     VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ drives the sequencer reset gate
+XM31 BIASOK  HOLD       VSS     VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ fast fall on PD_SEQ
 
 .ends biasok

@@ -12,13 +12,13 @@
 * ----------------------------------------------------------------------------
 *  Open-loop amplifier
 * ----------------------------------------------------------------------------
-.subckt buffer_amp INP INN OUT IBIAS PD FASTCHG BIASOK VDD VSS
+.subckt buffer_amp INP INN OUT IBIAS PD PD_SEQ FASTCHG BIASOK VDD VSS
 
 XPN INP INN NA NB TAILN VSS pair_n
 XPP INP INN PA PB TAILP VDD pair_p
 XSUM NA NB PA PB X1 Y1 GP GN VBP VBPC VBNC VDD VSS summing
 XAB X1 Y1 GP GN OUT ABN ABP PD VDD VSS classab
-XBIAS IBIAS PD FASTCHG BIASOK TAILN TAILP VBP VBPC VBNC ABN ABP VDD VSS bias
+XBIAS IBIAS PD PD_SEQ FASTCHG BIASOK TAILN TAILP VBP VBPC VBNC ABN ABP VDD VSS bias
 
 * wire estimates
 CWNA NA VSS 10f  $ pair_n drain to summing
@@ -33,9 +33,9 @@ CWGN GN VSS 5f   $ summing to output gate
 * ----------------------------------------------------------------------------
 *  Unity-gain buffer
 * ----------------------------------------------------------------------------
-.subckt buffer INP OUT IBIAS PD FASTCHG BIASOK VDD VSS
+.subckt buffer INP OUT IBIAS PD PD_SEQ FASTCHG BIASOK VDD VSS
 
-XAMP INP OUT OUT IBIAS PD FASTCHG BIASOK VDD VSS buffer_amp
+XAMP INP OUT OUT IBIAS PD PD_SEQ FASTCHG BIASOK VDD VSS buffer_amp
 
 * wire estimate, output and feedback
 CWOUT OUT VSS 40f  $ output route and INN feedback

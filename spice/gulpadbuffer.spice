@@ -10,7 +10,7 @@
 .subckt gulpadbuffer PAD OUT IBIAS CLK PD READY VDD VSS
 
 XPDB  PD PD_SEQ PD_INT VDD VSS pd_buf
-XCORE PAD OUT IBIAS PD_INT FASTCHG BIASOK VDD VSS gpb_core
+XCORE PAD OUT IBIAS PD_INT PD_SEQ FASTCHG BIASOK VDD VSS gpb_core
 XSEQ  CLK PD_SEQ BIASOK FASTCHG READY VDD VSS wake_seq
 
 * wire estimates

@@ -4,12 +4,13 @@
 * The sequencer's reset takes PD_SEQ from a latch that PD_N sets, so a PD
 * pulse gives either a whole reset of 1 ns or more or none at all. The
 * analog power-down switches and the output header take PD_INT, which
-* follows PD_SEQ through an RC delay and a second Schmitt trigger. A PD pulse
-* must then last 5 ns at ff_hot, and 6 ns or more at tt and ss_cold, before
-* any analog switch conducts, while 0.4 ns already drops READY. The second
-* trigger is regenerative, but a sweep outside CI at tt found PD_INT resting
-* part way up for a pulse of about 6.5 ns, near its threshold; such a pulse
-* has reset the sequencer, so READY is already low.
+* follows PD_SEQ through an RC delay and a second Schmitt trigger, while
+* 0.4 ns already drops READY. Full-height pulses with 0.1 ns edges raise
+* PD_INT fully from 5.5 ns at ff_hot, 6.7 ns at tt and 8.4 ns at
+* ss_cold. Near that width PD_INT rises only part way and falls back to VSS
+* with PD: at tt it peaks at 0.20, 0.69 and 1.44 V for 6.4, 6.5 and 6.6 ns
+* (pd_buf alone with 180 fF on PD_INT, outside CI). Every such pulse has
+* reset the sequencer and dropped BIASOK through PD_SEQ.
 
 .subckt pd_buf PD PD_SEQ PD_INT VDD VSS
 
