@@ -26,7 +26,13 @@ XMFP Y1 ABP X1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.5
 XMFN X1 ABN Y1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XMABN
 
 * class-AB control, output branch
-XMABP GN ABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2.5 uA, three times NMOS width
+* XMPD1 and XMPD2 hold GP and GN at opposite rails in power-down, and the
+* LVT XMABP then leaked 0.29 uA at fs, 1.95 V, 85 C. A regular-Vt switch at
+* its GN end, where the gate drive is strongest, opens then. It lies outside
+* the translinear loop, so the replica stack has no copy. XMABN leaks under
+* 0.1 nA and needs none.
+XMABP GNS ABP GP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2.5 uA, three times NMOS width
+XMSW GNS PDB GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4/0.5 drops 2 to 3 mV, long L for low leakage when open
 XMABN GP ABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA, short L for speed
 
 * output pair, sixteen replicas each
