@@ -137,7 +137,10 @@ Every figure of this datasheet holds under the conditions below.
      -
 
 Every row of the specification holds with IBIAS anywhere from 8 to 12 uA
-(doc/ibias_range.rst). Outside that range READY still never rises while OUT
+(doc/ibias_range.rst). Two rows of the project's own do not: at 8 uA and
+ss_cold the rising and falling slew rates are 3.80 and 3.75 V/us against
+the 4 V/us of ``slew_rise`` and ``slew_fall``, because the slew currents are
+mirrored from IBIAS (design note 1.44). Both rows run at 10 uA in CI. Outside that range READY still never rises while OUT
 is more than 0.1 % from its final value, for any steady IBIAS and for a
 reference that ramps up from the PD release over 2 us or less. Below the
 BIASOK trip READY stays low, and between the trip and 8 uA it rises only

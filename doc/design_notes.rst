@@ -863,3 +863,91 @@ shorter than 1 ns at tt, ss_cold and ff_hot. BIASOK returns 44 to 67 ns
 after a 5 ns pulse, which leaves the line charged, and 273 to 453 ns after
 a 50 ns pulse, which discharges it. The planted fault
 ``biasok_sense_kept`` leaves XMSE out and gives 4 misses at tt.
+
+1.54 Powered-down current of the class-AB control
+--------------------------------------------------
+
+The ``pdcurrent`` bench (PD high, CLK low, IBIAS counted) read 479.2 nA at
+fs, 1.95 V, 85 C and 144.8 nA at ff, 1.7 V, 85 C, against 159.3 nA at
+ff_hot and the 200 nA of the stretch row ``pd_current``. In power-down
+XMPD1 holds GP at VDD and XMPD2 holds GN at VSS. The control PMOS XMABP
+(``pfet_01v8_lvt`` 6/0.5, gate ABP at VDD) then had the whole supply across
+it at zero gate drive, and carried 287.1 nA at fs, 1.95 V, 85 C and 98.8 nA
+at ff_hot. XMABN stands between the same nodes with its gate at VSS and
+carried 0.094 nA at most, at sf, 1.95 V, 85 C.
+
+A regular-Vt NMOS switch of 4/0.5 (XMSW, gate on PDB) now sits between the
+drain of XMABP and GN. At the GN end its gate sees the supply less about
+0.6 V, and it drops 2 to 2.5 mV at the quiescent current. Only the drain
+of XMABP moves, so the switch is outside the translinear loops and the
+replica stacks are unchanged. The output current at 0.9 V input went from
+48.475 to 48.459 uA at tt (``quiescent`` bench, nominal sample). XMABN has
+no switch. A shared switch below both control transistors, with a copy in
+the NMOS replica stack, was tried on the working tree and cost 0.38 deg of
+phase margin at ff_hot and 4.6 ns of settling at ss_cold, against 0.12 deg
+and 0.6 ns for the drain switch.
+
+The table below gives the powered-down current before (commit 5f74677) and
+after (the switch alone on that commit), from ``signoff sim`` of the ``pdcurrent`` bench at
+ff_hot and at the ten corners of crossings/crossings.toml. The drawn core
+cells were extracted and the other blocks simulated as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Before (nA)
+     - After (nA)
+   * - ff_hot
+     - 159.26
+     - 60.46
+   * - ss_1v70_85
+     - 3.40
+     - 1.98
+   * - ss_1v95_0
+     - 0.76
+     - 0.76
+   * - ff_1v70_85
+     - 144.78
+     - 56.12
+   * - ff_1v95_0
+     - 1.73
+     - 1.11
+   * - sf_1v70_0
+     - 0.51
+     - 0.51
+   * - sf_1v95_85
+     - 3.40
+     - 2.97
+   * - fs_1v70_0
+     - 5.56
+     - 2.13
+   * - fs_1v95_85
+     - 479.16
+     - 192.10
+   * - ss_1v70_0_rclow
+     - 0.50
+     - 0.50
+   * - ff_1v95_85_rchigh
+     - 159.26
+     - 60.46
+
+With CLK running the figure at ff_hot went from 160.71 to 61.96 nA
+(``pdcurrent_clk``). The worst crossing, fs, 1.95 V, 85 C, keeps only 4 %
+of margin. Its remaining 192.1 nA leaks through LVT PMOS units of the bias
+and summing blocks whose gates are held at VDD. The four pair_p tail units
+XMTP1 to XMTP4 pass 106.3 nA through pair_p into XM11 and XM12, which
+conduct because Y1 rests near VDD. XMAN passes 28.1 nA into ABN, which
+XMPD4 sinks, and XMCN1 the same into VBNC. XM14 and XM16 pass 25.6 nA into
+GN. At that corner the class-AB control itself carries under 0.03 nA.
+
+Every active row but one moved by less than a tenth of its margin at tt, at
+ff_hot (``stability``) and at ss_cold (``settle``). The phase margin went
+from 73.56 to 73.44 deg at ff_hot, the settling time from 448.3 to 448.9 ns
+at ss_cold, and the model's settling error from 4.31 to 4.29 % at tt. The
+exception is the spread row ``quiescent_spread``, which went from 0.0558 to
+0.0459 (30 samples at tt). An unconnected device of the same size in place
+of the switch gives 0.0459 as well. The fixed-seed mismatch draws follow
+the order of the devices in the netlist, so the change comes from the
+samples and not from the switch.

@@ -283,3 +283,52 @@ listed below with its fix and the bench or row that covers it.
      - ``pd_pulse_seq`` bench at every corner, row ``pd_partial_reset``
        (6, 7 and 5 misses at tt, ss_cold and ff_hot before the fix, 0
        after)
+
+5. Review of READY over the IBIAS range, the PD latch and the clock stop
+========================================================================
+
+The changes after G1 and G2 were read and probed with short runs outside
+CI: single PD pulses of 6 to 40 ns after READY, the BIASOK current trip
+over 30 mismatch samples at the crossings, the wake-up at 8 uA over those
+samples, and the powered-down current at the ten crossings. Each fault
+found is listed below with its fix and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At tt a 7.5 ns PD pulse after READY made BIASOK rise, fall and rise
+       again, 59, 99 and 156 ns after the pulse, and reset_n rose for
+       0.13 ns between the release of PD_SEQ and the late fall of BIASOK.
+       Pulses of 20 ns, and of 14 ns at ss_cold with 6 uA, did the same.
+     - Serious
+     - The BIASOK comparator is held in reset while PD_SEQ or PD_INT is
+       high. BIASOK falls before PD_SEQ can release, SENSE is emptied, and
+       BIASOK rises once the copy has charged SENSE again (design note
+       1.53).
+     - ``pd_biasok`` bench at every corner, rows ``pd_biasok_rise``,
+       ``pd_reset_runt`` and ``pd_biasok_out``; planted fault
+       ``biasok_sense_kept`` on row ``pd_biasok_typical``
+   * - H2
+     - The powered-down current was 479.2 nA at fs, 1.95 V, 85 C, against
+       200 nA, because XMABP of the class-AB control had the whole supply
+       across it at zero gate drive.
+     - Serious
+     - A regular-Vt switch at the GN end of XMABP opens in power-down
+       (design note 1.54).
+     - ``pdcurrent`` bench, row ``pd_current_fs`` in
+       signoff/crossing_rows.toml beside the stretch row ``pd_current``
+   * - H3
+     - The BIASOK trip rows ran where they cannot fail. The trip is highest
+       with low resistors at ss, 1.7 V, 0 C (6.09 to 7.56 uA over 30
+       samples, 3.9 sigma below the 8 uA floor of the IBIAS range) and
+       lowest with high resistors at ff, 1.95 V, 85 C (3.07 uA).
+     - Moderate
+     - H3_FIX
+     - H3_COVER

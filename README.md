@@ -19,7 +19,7 @@ supply of 1.7 to 1.95 V over 0 to 85 C.
                  INN ◄────────────────────────────────────┘
   IBIAS 10 uA ──► bias ──► tails, cascodes, class-AB bias
   PD ──► pd_buf ─► bias, classab (delayed; off, OUT pulled low) ◄── FASTCHG
-                 bias ──► BIASOK (bias current and supply level)
+                 bias ──► BIASOK (bias current and supply level, reset by PD_SEQ)
   CLK, PD (buffered, fast), BIASOK ─► wake_seq ──► FASTCHG, READY
 ```
 
@@ -33,7 +33,9 @@ and 221 mV at the crossings, well below the clamp's threshold.
 PD passes a Schmitt buffer with two outputs. The sequencer's reset takes
 the fast one, and the analog power-down switches take a second one that
 follows through an RC delay and a second Schmitt trigger, so any PD pulse
-drops READY before an analog switch conducts. While PD is high a
+drops READY before an analog switch conducts. The fast one also holds the
+BIASOK comparator in reset, so BIASOK falls with every reset of the
+sequencer and rises exactly once after it. While PD is high a
 regular-Vt header cuts the LVT output PMOS from VDD, because that device
 would otherwise leak about 0.7 uA at ff_hot, and a switch cuts IBIAS from
 its reference diode, so the macro takes no current from the chip's
@@ -96,7 +98,7 @@ datasheet, sections 5 and 6. Of those, the pair_p input capacitance (84.1 fF
 against its 20 fF share of the pad budget) is out of reach after three
 recorded attempts and stays open.
 
-Five planted faults are caught in CI, each a patch in tests/faults applied
+Six planted faults are caught in CI, each a patch in tests/faults applied
 to a copy of the project:
 
 | Fault | Block | Caught by |
@@ -106,6 +108,7 @@ to a copy of the project:
 | miller_density | classab | bandwidth_nmos_pair and settling, with the model's figures moved |
 | ready_sync_clear | wake_seq | logic_bench |
 | pd_pulse_core_on_seq | pd_buf wiring | pd_pulse_out |
+| biasok_sense_kept | biasok | pd_biasok_typical |
 
 ![Drawn core cells, from left clamp_n, clamp_p, pair_n and pair_p](doc/core_layout.png)
 
