@@ -51,9 +51,9 @@ XM7  REF_GATE PD_N    VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 
 *  Current comparator
 * ----------------------------------------------------------------------------
 * BIAS_LOW is pulled up by 1.5 times the reference and down by XM13, whose
-* gate sits on SENSE. SENSE carries a 1:1 copy of the PMOS line into 96 kohm,
+* gate sits on SENSE. SENSE carries a 1:1 copy of the PMOS line into 120 kohm,
 * so XM13 wins once that copy exceeds one NMOS gate voltage over the
-* resistor, near 5 uA at the corners. The trip follows the NMOS threshold,
+* resistor, near 4.5 uA at the corners. The trip follows the NMOS threshold,
 * highest at ss_cold where the buffer is slowest, and the copy senses the
 * last line of the bias chain to charge, so the count starts only once the
 * tails carry their current.
@@ -68,15 +68,15 @@ XMKN SENSE_TOP PD_N SENSE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * SENSE_TOP floats to VDD in power-down, and on release the gate would dump
 * its charge into SENSE. XC2 holds that step near 0.1 V, so XM13 stays off
 * while the reference that pulls BIAS_LOW up is still starting.
-XC2  SENSE    VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ about 0.5 pF, 48 ns with 96 kohm
+XC2  SENSE    VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ about 0.5 pF, 60 ns with 120 kohm
 XMSE SENSE    HOLD     VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ empties XC2 within 1.3 ns of PD_SEQ
-XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ 96 kohm in two segments
-XRS2 SENSE_1  VSS      VSS sky130_fd_pr__res_high_po_0p35 l=48                                   $ segment
+XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=60                                   $ 120 kohm in two segments, 7 uA at most at ss, 0 C, low R
+XRS2 SENSE_1  VSS      VSS sky130_fd_pr__res_high_po_0p35 l=60                                   $ segment
 XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three units, 1.5 times the reference
 XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
 XM10 BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
 XM12 BIAS_LOW HOLD_N   COPY VSS sky130_fd_pr__nfet_01v8   w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drain switch
-XM13 COPY     SENSE    VSS  VSS sky130_fd_pr__nfet_01v8   w=5  l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58  $ trip device
+XM13 COPY     SENSE    VSS  VSS sky130_fd_pr__nfet_01v8   w=2  l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ trip device, long and narrow so its overdrive offsets part of the threshold spread
 XM14 BIAS_LOW HOLD_N   VDD  VDD sky130_fd_pr__pfet_01v8   w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ sets BIAS_LOW within the shortest PD_SEQ
 
 * ----------------------------------------------------------------------------
