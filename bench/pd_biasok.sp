@@ -21,19 +21,20 @@ gulpadbuffer PD pulses of 5 to 50 ns during the count and after READY
 
 .param width_ready=7.5n
 .param trel=0.2u edge=1n fast=0.1n period=20n burst={4*period}
-.param short_gap=0.6u long_gap=0.76u
+.param gap_ready=0.4u gap_5n=0.3u gap_7n5=0.4u gap_10n=0.44u gap_20n=0.56u gap_50n=0.6u
 
 * pulse starts, 7 ns into the low half of CLK
-* BIASOK returns 44 to 233 ns after pulses of 5 to 10 ns and up to 453 ns
-* after 50 ns (ss_cold), and the burst before the next pulse opens 85 ns
-* ahead of it. READY rises by 1.56 us at ss_cold.
+* Each gap leaves more than 100 ns between the latest return of BIASOK at
+* the three corners (79, 173, 242, 359 and 464 ns after the 5, 7.5, 10, 20
+* and 50 ns pulses) and the burst, which opens 85 ns ahead of the next
+* pulse. READY rises by 1.56 us at ss_cold.
 .param t_ready = {1.7u+17n}
-.param t_5n    = {t_ready+short_gap}
-.param t_7n5   = {t_5n+short_gap}
-.param t_10n   = {t_7n5+short_gap}
-.param t_20n   = {t_10n+short_gap}
-.param t_50n   = {t_20n+long_gap}
-.param tend    = {t_50n+long_gap}
+.param t_5n    = {t_ready+gap_ready}
+.param t_7n5   = {t_5n+gap_5n}
+.param t_10n   = {t_7n5+gap_7n5}
+.param t_20n   = {t_10n+gap_10n}
+.param t_50n   = {t_20n+gap_20n}
+.param tend    = {t_50n+gap_50n}
 
 * supply and bias
 VDD    vdd 0 {vdd}

@@ -299,7 +299,9 @@ again. Full-height pulses of 5, 7.5, 10, 20 and 50 ns during the count and
 of 7.5 ns after READY each give one BIASOK rise and no reset_n pulse
 shorter than 1 ns, and READY is never high while OUT is off by more than
 0.1 % (``pd_biasok`` bench, rows ``pd_biasok_rise``, ``pd_reset_runt`` and
-``pd_biasok_out``, every corner). BIASOK_RETURN_SENTENCE
+``pd_biasok_out``, every corner). BIASOK returns 57 to 79 ns after a 5 ns
+pulse, which leaves the bias lines charged, and 286 to 464 ns after a 50 ns
+pulse, which discharges them, and READY follows 47 cycles later.
 
 5. Electrical characteristics
 =============================

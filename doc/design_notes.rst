@@ -859,10 +859,11 @@ rises again only once the copy has charged SENSE afresh, after any PD_INT
 that the pulse raised. The ``pd_biasok`` bench gives one pulse of 7.5 ns
 after READY and pulses of 5, 7.5, 10, 20 and 50 ns during the count: every
 pulse is followed by exactly one BIASOK rise and no reset_n pulse is
-shorter than 1 ns at tt, ss_cold and ff_hot. BIASOK returns 44 to 67 ns
-after a 5 ns pulse, which leaves the line charged, and 273 to 453 ns after
-a 50 ns pulse, which discharges it. The planted fault
-``biasok_sense_kept`` leaves XMSE out and gives 4 misses at tt.
+shorter than 1 ns at tt, ss_cold and ff_hot (``signoff sim`` at the three
+corners with the trip of note 1.55, schematic). BIASOK returns 57 to 79 ns
+after a 5 ns pulse, which leaves the line charged, and 286 to 464 ns after
+a 50 ns pulse, which discharges it. The planted fault ``biasok_sense_kept``
+leaves XMSE out and gives 3 misses at tt.
 
 1.54 Powered-down current of the class-AB control
 --------------------------------------------------
@@ -951,3 +952,69 @@ exception is the spread row ``quiescent_spread``, which went from 0.0558 to
 of the switch gives 0.0459 as well. The fixed-seed mismatch draws follow
 the order of the devices in the netlist, so the change comes from the
 samples and not from the switch.
+
+1.55 BIASOK current trip at the resistor crossings
+--------------------------------------------------
+
+The current trip is highest at ss, 1.7 V, 0 C with low resistors
+(ss_1v70_0_rclow), where the NMOS gate voltage is highest and the sense
+resistor lowest. There 30 samples lay between 5.97 and 7.39 uA, mean
+6.74 uA and sigma 0.305 uA, so the mean plus 4 sigma reached 7.96 uA
+against the 8 uA floor of the IBIAS range, while ``biasok_trip_spread`` ran
+at ss_cold with high resistors (4.27 to 5.36 uA). The lowest trip was
+2.72 uA at ff, 1.95 V, 85 C with high resistors (``biasok_current`` bench
+on commit 5f74677, schematic). Removing the mismatch of one group at a
+time showed that the LVT copies XMK1 to XMK4 against the line's diodes
+XMD1 to XMD4 in bias carry about 85 % of the variance.
+
+XM13 is now 2/4 instead of 5/1 and the sense resistor 120 kohm instead of
+96 kohm. The larger overdrive of XM13 grows with the reference current at
+ff_hot and offsets part of the lower threshold there, and the resistor
+centres the window. The table below gives the trip over 30 samples before
+and after (``biasok_current`` bench, and ``signoff run
+signoff/crossing_rows.toml`` after, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Before, lowest to highest (mean)
+     - After, lowest to highest (mean)
+     - Sigma after
+   * - ss_1v70_0_rclow
+     - 5.97 to 7.39 uA (6.74)
+     - 5.67 to 7.01 uA (6.39)
+     - 0.293 uA
+   * - ss_cold
+     - 4.27 to 5.36 uA (4.86)
+     - 4.03 to 5.06 uA (4.57)
+     - 0.224 uA
+   * - ff_hot
+     - 3.89 to 4.70 uA (4.33)
+     - 3.95 to 4.76 uA (4.38)
+     - 0.174 uA
+   * - ff_1v95_85_rchigh
+     - 2.72 to 3.33 uA (3.05)
+     - 2.74 to 3.34 uA (3.06)
+     - 0.130 uA
+
+The mean plus 4 sigma at ss_1v70_0_rclow is now 7.56 uA. Every sample
+there must stay 0.5 uA under the floor (row ``biasok_trip_rclow``, at most
+7.5 uA), because the wait for BIASOK grows quickly within a few percent of
+the trip. On the nominal sample at that crossing READY came 1580.9, 1520.9,
+1480.9 and 1440.9 ns after the release with IBIAS at 1.03, 1.067, 1.10 and
+1.15 times the trip, and 1400.9 ns at 8 uA, so a part at 7.5 uA wakes in
+about 1520 ns at 8 uA (``wake`` bench with ``--at ibias``).
+
+At ff, 85 C the count covers the settling down to a lower current than at
+ss_cold. With the sense resistor tripled for the test, so that BIASOK rose
+near 1 uA and long before the line, READY followed OUT's last exit from
+its 0.1 % band by 126 ns at 2.0 uA and 441 ns at 3.5 uA at
+ff_1v95_85_rchigh, and did not rise within the run at 1.5 uA. The row
+``biasok_trip_rchigh`` therefore requires every sample there to be at
+least 2 uA. A sense resistor of 102 kohm alone left 3.63 uA at ff_hot
+against the 3.5 uA of ``biasok_trip_floor``, and wider copies (10/2) added
+four times the gate load to the PMOS line and slowed the wake-up near the
+trip, so neither was kept. The model's trip parameter ``ibiasok`` follows
+the tt figure, now 4.53 uA.

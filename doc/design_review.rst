@@ -330,5 +330,12 @@ found is listed below with its fix and the bench or row that covers it.
        samples, 3.9 sigma below the 8 uA floor of the IBIAS range) and
        lowest with high resistors at ff, 1.95 V, 85 C (3.07 uA).
      - Moderate
-     - H3_FIX
-     - H3_COVER
+     - XM13 is 2/4 and the sense resistor 120 kohm, which lowers and
+       narrows the window to 5.67 to 7.01 uA at the highest crossing
+       (mean plus 4 sigma 7.56 uA) and 2.74 to 3.34 uA at the lowest
+       (design note 1.55).
+     - signoff/crossing_rows.toml: ``biasok_current`` with 30 samples, rows
+       ``biasok_trip_rclow``, ``biasok_trip_rclow_mean``,
+       ``biasok_trip_rclow_sigma`` and ``biasok_trip_rchigh``; ``wake`` at
+       8 uA and ``wake_trip`` at both crossings; the 2 us ramp to 12 uA at
+       fs_1v95_85

@@ -61,7 +61,7 @@ module gpb_core(PAD, OUT, IBIAS, PD, FASTCHG, BIASOK, VDD, VSS);
     parameter real iq      = 40e-6   from [0:inf);   // A, output quiescent current
     parameter real rbias   = 60e3    from (0:inf);   // Ohm, IBIAS input to VSS
     parameter real rbiasoff = 1e12   from (0:inf);   // Ohm, IBIAS input to VSS while PD is high
-    parameter real ibiasok = 4.7e-6  from (0:inf);   // A, IBIAS at which BIASOK rises, tt
+    parameter real ibiasok = 4.53e-6 from (0:inf);   // A, IBIAS at which BIASOK rises, tt
     parameter real vbiasok = 1.49    from (0:inf);   // V, supply at which BIASOK rises
     parameter real twind   = 1e-9    from (0:inf);   // s, recovery of the integrator beyond the output range
 

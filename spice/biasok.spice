@@ -70,7 +70,7 @@ XMKN SENSE_TOP PD_N SENSE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * while the reference that pulls BIAS_LOW up is still starting.
 XC2  SENSE    VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                     $ about 0.5 pF, 60 ns with 120 kohm
 XMSE SENSE    HOLD     VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ empties XC2 within 1.3 ns of PD_SEQ
-XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=60                                   $ 120 kohm in two segments, 7 uA at most at ss, 0 C, low R
+XRS1 SENSE    SENSE_1  VSS sky130_fd_pr__res_high_po_0p35 l=60                                   $ 120 kohm in two segments, trip 6.4 uA at ss, 1.7 V, 0 C, low R
 XRS2 SENSE_1  VSS      VSS sky130_fd_pr__res_high_po_0p35 l=60                                   $ segment
 XM8  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ three units, 1.5 times the reference
 XM9  BIAS_LOW REF_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
