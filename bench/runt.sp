@@ -4,17 +4,19 @@ gulpadbuffer runts and short pulses on PD while tracking
 * ============================================================================
 * Each pulse that meets READY high must either drop READY or leave OUT within
 * 0.1 % of its value before the pulse. The low runts and the 0.2 ns pulse
-* reach neither path. The 0.5 to 3 ns pulses reset the sequencer alone, and
-* READY returns 0.94 us later. The 10 ns runts from 1.25 V up power the
+* reach neither path. The 0.5 to 3 ns pulses reset the sequencer and BIASOK
+* alone, and READY returns about 1.0 us later, once BIASOK has returned and
+* 47 edges have been counted. The 10 ns runts from 1.25 V up power the
 * analog blocks down as well, and READY returns after 1.2 to 1.4 us.
 *
 * The 0.5 ns pulse meets READY high. The 0.7, 1, 2 and 3 ns pulses follow it
 * 0.35 us apart, during the count that it restarts, each once FASTCHG has
-* fallen again (ten CLK edges, about 0.21 us, after the reset), so the analog
-* blocks stand as they do after READY. With READY already low such a pulse
-* has no READY to drop, and it must leave OUT within 0.1 % outright, which no
-* pulse that reached an analog switch could do. A pulse that meets another
-* state than the one planned for it proves nothing and counts as a miss.
+* fallen again (ten CLK edges after BIASOK returns, under 0.3 us after the
+* reset), so the analog blocks stand as they do after READY. With READY
+* already low such a pulse has no READY to drop, and it must leave OUT
+* within 0.1 % outright, which no pulse that reached an analog switch could
+* do. A pulse that meets another state than the one planned for it proves
+* nothing and counts as a miss.
 * That the sequencer resets wholly for such widths is the pd_pulse_seq
 * bench's part (design note 1.51).
 
@@ -22,7 +24,7 @@ gulpadbuffer runts and short pulses on PD while tracking
 .include ibias_source.spice
 
 .param trel=0.2u edge=1n fast=0.1n width=10n
-.param quiet=0.35u counting=0.35u reseq=1.0u rewake=1.7u window=0.3u
+.param quiet=0.35u counting=0.35u reseq=1.2u rewake=1.7u window=0.3u
 .param level1=0.65 level2=1.0 level3=1.25 level4={vdd}
 
 * pulse starts

@@ -52,9 +52,11 @@ any PD pulse drops READY before an analog switch conducts. While PD is high
 the mirrors are pulled to their off rails, a regular-Vt header cuts the
 output PMOS from VDD, OUT is pulled to VSS and IBIAS is cut from its
 reference diode. BIASOK rises once a copy of the PMOS tail line, the last
-bias line to charge, carries more than about 5 uA and the supply exceeds
+bias line to charge, carries more than about 4.5 uA and the supply exceeds
 two NMOS gate voltages, 1.49 V at ss_cold. The current trip follows the
 NMOS threshold, so it is highest at ss_cold, where the buffer is slowest.
+The fast output of the PD buffer (PD_SEQ) also holds the BIASOK comparator
+in reset, so BIASOK falls with every reset of the sequencer.
 
 2. Pins
 =======
@@ -771,8 +773,9 @@ case.
 7. Model
 ========
 
-model/gpb_core.va is a Verilog-A model of gpb_core with the same pins,
-compiled by OpenVAF (``make model``) and loaded by every simulation through
+model/gpb_core.va is a Verilog-A model of gpb_core with the same pins
+except PD_SEQ, because the model's BIASOK follows IBIAS alone, compiled by
+OpenVAF (``make model``) and loaded by every simulation through
 the configuration's ``osdi`` entry. It is continuous in time, so the slew
 limit is a smooth function of the error and not an event. Its equations
 are the following, with the error e = V(PAD) - V(OUT).

@@ -272,7 +272,7 @@ def settle_times(name, folder):
 
 
 def run_settle(env, folder):
-    body = settle_body("XDUT pad out ibias pd fc biasok vdd 0 gpb_core")
+    body = settle_body("XDUT pad out ibias pd pd fc biasok vdd 0 gpb_core")
     body += model_decks.control(["save v(pad) v(out)", "tran 0.5n 5u 0 1n"], "settle.dat",
                                 ["v(pad)", "v(out)"])
     model_decks.run("settle", transistor_deck("0.4 to 1.4 V step, transistors", env, body),
