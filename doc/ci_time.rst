@@ -151,3 +151,70 @@ The spec check took 639 s of wall against 952 s, and the planted faults
 R10, the clean-clone ``.ci/run`` of commit df3e4c4 (R9's circuits and
 benches, with documents and comments changed), passed in 13.9 min wall and
 78.4 min of CPU, with the 0.4 us copy at 13.6 s before and 13.5 s after.
+
+2. The BIASOK reset and the crossing rows
+=========================================
+
+The pd_biasok bench with its planted fault and the configuration
+signoff/crossing_rows.toml came with the BIASOK reset, the class-AB switch
+and the new BIASOK trip (design notes 1.53 to 1.55). R11, the clean-clone
+``.ci/run`` of commit 65fa116, took 20.9 min wall and 123.3 min of CPU and
+failed on two bench slips: the model bench's settle deck lacked the new
+PD_SEQ pin, and the runt bench allowed 1.0 us for READY after a short pulse
+that now also drops BIASOK. R12, the clean-clone ``.ci/run`` of commit
+e60d7b9 with both mended, passed in 17.1 min wall and 99.96 min of CPU.
+The table below gives the CPU of each bench, in seconds, in the two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench, all runs
+     - R11
+     - R12
+   * - wake
+     - 1138
+     - 870
+   * - runt
+     - 944
+     - 773
+   * - frame
+     - 559
+     - 479
+   * - startup_medium
+     - 576
+     - 430
+   * - pd_pulse_seq
+     - 519
+     - 422
+   * - pd_biasok (new)
+     - 532
+     - 407
+   * - startup_nobias
+     - 476
+     - 344
+   * - startup
+     - 300
+     - 207
+   * - wake_trip
+     - 232
+     - 197
+   * - pd_pulse
+     - 227
+     - 151
+   * - planted faults
+     - 560
+     - 479
+   * - crossing_rows.toml (new)
+     - 529
+     - 490
+
+pd_pulse_seq simulates pd_buf and wake_seq alone, which did not change,
+and took 1.23 times as long in R11 as in R12, as did the other unchanged
+benches (1.17 to 1.31), so the machine was that much slower during R11.
+R12 is within the aim with no margin. The pd_biasok bench runs its clock
+in bursts of four edges between the pulses during the count, and its gaps
+follow the latest return of BIASOK. A clock shaped by a hyperbolic tangent,
+without breakpoints, cut the 10 us ramp with IBIAS missing by 13 % at tt
+but made pd_biasok 3 % slower (single runs outside CI, side by side with
+the pulse source), and was not kept.

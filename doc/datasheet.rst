@@ -233,7 +233,7 @@ the trip READY never rises. The table below gives the wake-up at the ends
 of the IBIAS range, with a reference that ramps from 0 to 10 uA over 2 us
 from the release, and with IBIAS held 3 % above the trip (``wake`` and
 ``wake_trip`` benches), and the trip itself over 30 mismatch samples
-(``biasok_current`` bench), all from run R3.
+(``biasok_current`` bench), all from run R12.
 
 .. list-table::
    :header-rows: 1
@@ -245,46 +245,97 @@ from the release, and with IBIAS held 3 % above the trip (``wake`` and
      - ff_hot
    * - READY rises, IBIAS 8 uA (at most 2000 ns)
      - 1320.6 ns
-     - 1440.9 ns
-     - 1200.5 ns
+     - 1460.9 ns
+     - 1220.4 ns
    * - READY rises, IBIAS 12 uA (at most 2000 ns)
-     - 1200.6 ns
+     - 1220.6 ns
      - 1300.9 ns
-     - 1120.5 ns
+     - 1140.4 ns
    * - OUT error at READY, 8 and 12 uA (at most 0.1 %)
      - 0.0000 %
-     - 0.0001 %
+     - 0.0000 %
      - 0.0001 %
    * - OUT error at READY, 2 us reference ramp (at most 0.1 %)
-     - 0.0205 %
-     - 0.0160 %
-     - 0.0530 %
+     - 0.0209 %
+     - 0.0171 %
+     - 0.0510 %
    * - BIASOK trip, nominal sample
-     - 4.65 uA
-     - 4.84 uA
-     - 4.30 uA
+     - 4.47 uA
+     - 4.55 uA
+     - 4.36 uA
    * - READY rises, IBIAS 3 % above the trip
-     - 1680.6 ns
-     - 1880.9 ns
-     - 1520.5 ns
+     - 1740.6 ns
+     - 1960.9 ns
+     - 1560.4 ns
    * - OUT error at READY, 3 % above the trip (at most 0.1 %)
      - 0.0001 %
-     - 0.0002 %
+     - 0.0004 %
      - 0.0001 %
    * - Time from OUT entering its 0.1 % band to READY, 3 % above the trip
-     - 765.6 ns
-     - 500.4 ns
-     - 820.2 ns
+     - 792.6 ns
+     - 501.1 ns
+     - 865.7 ns
    * - BIASOK trip over 30 samples (3.5 to 8 uA)
      -
-     - at most 5.36 uA
-     - at least 3.89 uA
+     - at most 4.93 uA
+     - at least 3.97 uA
 
-The trip is highest at ss_cold and lowest at ff_hot, and the row at each
-of those corners bounds it over mismatch. The 8 uA floor of the range lies
-above every sample, so BIASOK always rises in the range, and 3.5 uA is the
-lowest current at which the count still covers the settling at ss_cold
-(design note 1.39).
+The trip is highest at ss_cold and lowest at ff_hot among the sign-off
+corners, and the row at each of those corners bounds it over mismatch. It
+moves further at the crossings, where the resistors sit the other way, so
+the rows that bind it run in a configuration of their own
+(signoff/crossing_rows.toml) at the crossings of the table below, from run
+R12 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
+every sample at ss, 1.7 V, 0 C with low resistors, and the lowest sample at
+ff, 1.95 V, 85 C with high resistors lies 0.76 uA above the 2 uA at which
+the count still covers the settling there. 3.5 uA is that current at
+ss_cold (design note 1.39). On the nominal sample the trip spans 3.08 to
+6.44 uA over the ten crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Figure
+     - Crossing
+   * - BIASOK trip, every sample of 30
+     - at most 7.5 uA
+     - 5.71 to 6.85 uA
+     - ss, 1.7 V, 0 C, low R
+   * - BIASOK trip, mean and sigma of 30 samples
+     - mean at most 6.6 uA, sigma at most 0.35 uA
+     - 6.41 uA, 0.267 uA
+     - ss, 1.7 V, 0 C, low R
+   * - BIASOK trip, every sample of 30
+     - at least 2 uA
+     - 2.76 to 3.27 uA
+     - ff, 1.95 V, 85 C, high R
+   * - READY rises, IBIAS 8 uA
+     - at most 2000 ns
+     - 1400.9 and 1280.4 ns
+     - both of the above
+   * - OUT error at READY, 8 uA
+     - at most 0.1 %
+     - 0.0004 % at most
+     - both of the above
+   * - OUT error at READY, 3 % above the trip
+     - at most 0.1 %
+     - 0.0005 % at most
+     - both of the above
+   * - READY rises, 3 % above the trip (no limit)
+     -
+     - 1600.9 and 1900.4 ns
+     - both of the above
+   * - OUT error at READY, 2 us reference ramp to 12 uA
+     - at most 0.1 %
+     - 0.0763 %
+     - fs, 1.95 V, 85 C
+   * - Powered-down supply current, CLK low
+     - at most 200 nA
+     - 192.1 nA
+     - fs, 1.95 V, 85 C
 
 READY is never high while PD is high or BIASOK is low. After READY, PD
 runts of 0.65 V to VDD for 10 ns and full-height pulses of 0.2 and 0.5 ns
@@ -342,6 +393,15 @@ tables as follows.
        1.52), for the supply currents, the sequencer's logic and flow
        rows and the wake-up times of section 4. Every other row of the
        table below reads as in R3 or R6 to the digits given here.
+   * - R12
+     - ``.ci/run`` on a clean clone of commit e60d7b9 (2026-12-24), with
+       the BIASOK reset on PD_SEQ, the class-AB switch that opens in
+       power-down and the new BIASOK trip (design notes 1.53 to 1.55), for
+       the tables of section 4, the powered-down currents, the rows of
+       signoff/crossing_rows.toml and the mismatch rows of BIASOK. The
+       other rows of the table below read within 0.6 ns, 0.2 deg or
+       0.2 uA of R3, R6 and R9 at their worst corners, and those runs
+       are named where they are given.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -476,19 +536,22 @@ its worst figure over the corners and where it was taken.
      - R3
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
-     - 159.3 nA
+     - 60.5 nA
      - ff_hot
      - extracted core
-     - R9
+     - R12
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
-CLK running during power-down the supply current is 160.7 nA at ff_hot
+CLK running during power-down the supply current is 62.0 nA at ff_hot
 (``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit,
-R9), because CLK reaches only the input of the sequencer's clock stop. It
+R12), because CLK reaches only the input of the sequencer's clock stop. It
 was 3505.6 nA in R6, when the synchroniser and a latch clock gate took
-every edge.
+every edge. The powered-down current is highest at fs, 1.95 V, 85 C, with
+192.1 nA (row ``pd_current_fs`` of signoff/crossing_rows.toml, R12), where
+the LVT PMOS tail and mirror units of the bias block leak with their gates
+held at VDD (design note 1.54).
 
 The project holds the design to the rows below as well. Those of
 signoff/gulpadbuffer.toml come from R3, except the start-up rows,
@@ -643,7 +706,7 @@ whole pad capacitance stays at 172 fF against 500 fF.
 6.1 Mismatch
 ------------
 
-The mismatch rows use 30 fixed-seed samples each, from run R3. The offset is untrimmed and is given at five input levels at tt,
+The mismatch rows use 30 fixed-seed samples each, from run R12. The offset is untrimmed and is given at five input levels at tt,
 as the mean and the mean plus and minus 3 sigma.
 
 .. list-table::
@@ -657,47 +720,47 @@ as the mean and the mean plus and minus 3 sigma.
    * - Offset at 0.1 V
      - mean, plus and minus 3 sigma
      - tt
-     - -1.04 mV, -13.48 to 11.40 mV
+     - -1.00 mV, -13.34 to 11.35 mV
    * - Offset at 0.4 V
      - mean, plus and minus 3 sigma
      - tt
-     - -1.03 mV, -12.29 to 10.23 mV
+     - -1.00 mV, -12.18 to 10.19 mV
    * - Offset at 0.9 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.59 mV, -8.02 to 6.85 mV
+     - -0.57 mV, -8.01 to 6.87 mV
    * - Offset at 1.4 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.58 mV, -9.05 to 7.89 mV
+     - -0.57 mV, -9.06 to 7.92 mV
    * - Offset at VDD minus 0.1 V
      - mean, plus and minus 3 sigma
      - tt
-     - -0.62 mV, -14.43 to 13.19 mV
+     - -0.61 mV, -14.45 to 13.22 mV
    * - Supply at which BIASOK rises
      - every sample at most 1.65 V
      - ss_cold
-     - 1.462 to 1.514 V
+     - 1.473 to 1.523 V
    * - Supply at which BIASOK rises
      - mean plus 3 sigma at most 1.65 V
      - ss_cold
-     - 1.495 V, 1.453 to 1.537 V
+     - 1.498 V, 1.458 to 1.539 V
    * - IBIAS at which BIASOK rises
      - every sample at most 8 uA
      - ss_cold
-     - 4.27 to 5.36 uA, mean 4.86 uA
+     - 4.06 to 4.93 uA, mean 4.60 uA
    * - IBIAS at which BIASOK rises
      - every sample at least 3.5 uA
      - ff_hot
-     - 3.89 to 4.70 uA, mean 4.33 uA
+     - 3.97 to 4.66 uA, mean 4.40 uA
    * - Quiescent supply current
      - sigma over mean at most 0.1
      - tt
-     - 0.056
+     - 0.046
    * - Range where both pairs conduct
      - every sample at least 250 mV
      - ss_cold
-     - 635 to 649 mV
+     - 633 to 650 mV
    * - Range where neither pair conducts
      - every sample 0 mV
      - ss_cold
@@ -708,9 +771,10 @@ the pair that conducts alone there (doc/offset.rst, sections 2 and 5). The
 slew sources added to the summing stage (design note 1.35) moved the offset
 sigma by 1 to 4 % over 200 samples. The BIASOK supply threshold, which had only
 3 mV of margin, now has a sigma of about 14 mV and a mean plus 3 sigma of
-1.537 V against 1.65 V (design notes 1.32 and 1.39). The current trip has a
-sigma of 0.24 uA at ss_cold, where it is highest, and lies 2.6 uA under
-the 8 uA floor of the IBIAS range in every sample.
+1.539 V against 1.65 V (design notes 1.32 and 1.39). The current trip has a
+sigma of 0.20 uA at ss_cold and lies 3.0 uA under the 8 uA floor of the
+IBIAS range in every sample there. It is highest at ss, 1.7 V, 0 C with low
+resistors, with a sigma of 0.27 uA and 1.15 uA of margin (section 4).
 
 6.2 Crossings
 -------------

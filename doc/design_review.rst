@@ -331,9 +331,9 @@ found is listed below with its fix and the bench or row that covers it.
        lowest with high resistors at ff, 1.95 V, 85 C (3.07 uA).
      - Moderate
      - XM13 is 2/4 and the sense resistor 120 kohm, which lowers and
-       narrows the window to 5.67 to 7.01 uA at the highest crossing
-       (mean plus 4 sigma 7.56 uA) and 2.74 to 3.34 uA at the lowest
-       (design note 1.55).
+       narrows the window to 5.71 to 6.85 uA at the highest crossing
+       (mean plus 4 sigma 7.48 uA) and 2.76 to 3.27 uA at the lowest
+       (design note 1.55, run R12).
      - signoff/crossing_rows.toml: ``biasok_current`` with 30 samples, rows
        ``biasok_trip_rclow``, ``biasok_trip_rclow_mean``,
        ``biasok_trip_rclow_sigma`` and ``biasok_trip_rchigh``; ``wake`` at

@@ -48,11 +48,10 @@ plots of the main curves, are in the datasheet, [doc/datasheet.rst](doc/datashee
 The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
-The figures come from one run of `signoff run signoff/gulpadbuffer.toml`
-on commit a7c5300 (2026-12-23), called R3 in the datasheet, except the
-rows that name another run. R9 is the clean-clone `.ci/run` of commit
-29eac25, with the sequencer clock stopped in reset and after READY. In each
-run the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated
+The figures come from R12, the clean-clone `.ci/run` of commit e60d7b9
+(2026-12-24), with the BIASOK reset on PD_SEQ, the class-AB switch that
+opens in power-down and the present BIASOK trip. In that run the drawn
+core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated
 as extracted by Magic and every other block as its schematic. IBIAS comes from VDD
 through a PMOS mirror of kit devices in the whole-circuit benches, so the
 supply currents count it. Every row holds with IBIAS from 8 to 12 uA, and
@@ -64,37 +63,40 @@ list (signoff/pending) says why each open row is open.
 | pad_leakage (85 C) | at most 2 nA | 0.553 nA | ff_hot | met | extracted core |
 | pad_cap | at most 500 fF | 171.7 fF | ss_cold | met | extracted core |
 | gate_rise | at most 300 mV | 188.0 mV | ff_hot | met | extracted core |
-| settling (0.4 to 1.4 V) | at most 1000 ns | 448.3 ns | ss_cold | met | extracted core |
-| phase_margin (0 V to VDD) | at least 55 deg | 73.6 deg | ff_hot | met | extracted pairs |
+| settling (0.4 to 1.4 V) | at most 1000 ns | 448.9 ns | ss_cold | met | extracted core |
+| phase_margin (0 V to VDD) | at least 55 deg | 73.4 deg | ff_hot | met | extracted pairs |
 | startup | at most 10 mV | 0.43 mV | ff_hot | met | extracted core |
 | wake_time | at most 2000 ns | 1360.9 ns | ss_cold | met | extracted core |
 | wake_ready_error | at most 0.1 % | 0.0001 % | ff_hot | met | extracted core |
-| idd_active (IBIAS counted) | at most 250 uA | 152.8 uA | tt | met | extracted core, run R9 |
+| idd_active (IBIAS counted) | at most 250 uA | 152.7 uA | tt | met | extracted core |
 | frame_typical | at most 5 mV | 0.34 mV | tt | met | extracted core |
-| frame_corners | at most 5 mV | 1.34 mV | ff_hot | met | extracted core |
+| frame_corners | at most 5 mV | 1.33 mV | ff_hot | met | extracted core |
 | model_agreement | at most 20 % | 13.5 % | ss_cold | met | model against extracted core |
-| logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist, run R9 |
-| logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist, run R9 |
-| flow_setup_slack | at least 0 ns | 13.42 ns | slow | met | routed sequencer, run R9 |
-| flow_hold_slack | at least 0 ns | 0.161 ns | fast | met | routed sequencer, run R9 |
-| flow_violations | 0 | 0 | none | met | routed sequencer, run R9 |
+| logic_bench | 0 failures | 0 | none | met | RTL and kit-cell netlist |
+| logic_reset | 0 unknown outputs | 0 | none | met | RTL and kit-cell netlist |
+| flow_setup_slack | at least 0 ns | 13.42 ns | slow | met | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.161 ns | fast | met | routed sequencer |
+| flow_violations | 0 | 0 | none | met | routed sequencer |
 | esd_channel_current (stretch) | at least 40 mA | 0.94 mA | ss_cold | missed | extracted core |
-| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 159.3 nA | ff_hot | met | extracted core, run R9 |
-| offset_mean (stretch, 0.9 V, 30 samples) | none | -0.59 mV | tt | measured | extracted pairs |
-| offset_3sigma (stretch, 0.9 V, 30 samples) | none | -8.02 to 6.85 mV | tt | measured | extracted pairs |
+| pd_current (stretch, CLK low, IBIAS counted) | at most 200 nA | 60.5 nA | ff_hot | met | extracted core |
+| offset_mean (stretch, 0.9 V, 30 samples) | none | -0.57 mV | tt | measured | extracted pairs |
+| offset_3sigma (stretch, 0.9 V, 30 samples) | none | -8.01 to 6.87 mV | tt | measured | extracted pairs |
 
-The pd_buf latch makes every reset of the sequencer whole. Its devices
-that stand off with VDD across them in power-down are 0.5 um long, so it
-adds no measurable leakage (159.6 nA in R6, as in R3 before the latch,
-design note 1.49). With CLK running in power-down the current is 160.7 nA
-in R9, against 3505.6 nA in R6, because one gate now stops the sequencer
-clock in reset and after READY (design note 1.52).
+In power-down a regular-Vt switch opens the class-AB control between the
+held output gates, which took the powered-down current from 159.3 to
+60.5 nA at ff_hot and from 479.2 to 192.1 nA at fs, 1.95 V, 85 C, the
+worst crossing (design note 1.54). With CLK running in power-down the
+current is 62.0 nA at ff_hot, because one gate stops the sequencer clock
+in reset and after READY (design note 1.52).
 
 Every binding row keeps at least 10 % margin at its worst corner. The
 tightest are the model's agreement (13.5 % against 20 %), the phase margin
-(73.6 deg against 55 deg) and the gate rise (188 mV against 300 mV). The
+(73.4 deg against 55 deg) and the gate rise (188 mV against 300 mV). The
 rows of the project's own, the mismatch rows and the crossings are in the
-datasheet, sections 5 and 6. Of those, the pair_p input capacitance (84.1 fF
+datasheet, sections 4 to 6. The rows that bind off the sign-off corners
+(the BIASOK trip, the wake-up at 8 uA and at the trip, the READY error
+with a 2 us reference ramp to 12 uA and the powered-down current at fs,
+1.95 V, 85 C) run in signoff/crossing_rows.toml. Of those, the pair_p input capacitance (84.1 fF
 against its 20 fF share of the pad budget) is out of reach after three
 recorded attempts and stays open.
 
@@ -131,19 +133,18 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On a clean clone of commit df3e4c4 (run R10, 2026-12-24), `.ci/run`
-passed in 13.9 min wall and 78.4 min of CPU (user plus system, from `time`)
+On a clean clone of commit e60d7b9 (run R12, 2026-12-24), `.ci/run`
+passed in 17.1 min wall and 99.96 min of CPU (user plus system, from `time`)
 on 8 cores, with every configuration at SIGNOFF PASS but pair_p, OPEN on
-its listed row. That is within the aim of 20 min wall and 100 min of CPU.
-R9, on commit 29eac25 with the same circuits and benches, took 15.9 and
-89.0 min, and R8, before the sequencer's clock stop, 21.9 and 129 min. The
-machine's speed varies through the day: a fixed 0.4 us copy of the runt
-deck at tt took 13.6 s of CPU alone just before R10 and 13.5 s just after,
-24.7 s just before R9 and 16.8 to 18.0 s around R8, so a slow machine has
-less margin than these figures show. Design notes 1.51 and 1.52 give the
-cuts bench by bench. Most of the time goes to the wake, runt, start-up and
-frame benches, because each counted CLK edge costs a fraction of a second
-of CPU on the sequencer's kit cells.
+its listed row. That is within the aim of 20 min wall and 100 min of CPU,
+with no margin. R11, on commit 65fa116 with nearly the same benches, took
+20.9 and 123.3 min (and failed on two bench slips mended in e60d7b9), and
+its unchanged benches took 1.17 to 1.31 times as long as in R12, so the
+machine's speed moves the figure by that much. The pd_biasok bench and its
+fault add some 9 min of CPU and signoff/crossing_rows.toml some 8 min
+(doc/ci_time.rst). Most of the time goes to the wake, runt, start-up,
+frame and PD pulse benches, because each counted CLK edge costs a second
+or more of CPU on the sequencer's kit cells.
 
 `make test` does the same on a machine that is already set up. One bench
 at one corner runs with `make sim BENCH=settle CORNER=ss_cold`. These
