@@ -867,6 +867,15 @@ after a 5 ns pulse, which leaves the line charged, and 286 to 464 ns after
 a 50 ns pulse, which discharges it. The planted fault ``biasok_sense_kept``
 leaves XMSE out and gives 3 misses at tt.
 
+CI gives the pulse after READY one width, because each such pulse needs a
+whole count of 47 edges first. Outside CI, ``signoff sim
+signoff/gulpadbuffer.toml pd_biasok --corner tt,ss_cold,ff_hot --at
+width_ready=5n,10n,20n,50n`` met every row at 5, 10 and 20 ns. At 50 ns
+BIASOK returned 371 to 464 ns after the pulse, after the 0.4 us gap of the
+deck, so the next pulse met the sequencer still in reset, and the bench
+counted that as a miss at tt and ss_cold. With ``--at gap_ready=0.6u`` the
+50 ns pulse after READY met every row at the three corners.
+
 1.54 Powered-down current of the class-AB control
 --------------------------------------------------
 
