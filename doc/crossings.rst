@@ -8,16 +8,21 @@ gulpadbuffer results at crossings
 The sign-off corners (tt, ss_cold, ff_hot) take process, supply and
 temperature together. The crossings below take them apart, as the
 specification's ranges allow, and pair the passives against the devices.
-Each block's shortest bench ran once at every crossing on commit a7c5300
-with ``make crossings CROSSINGS_JOBS=3``, which runs ``signoff sim
-crossings/crossings.toml`` and collects every printed figure in
+Each block's shortest bench ran once at every crossing on commit 942d894
+(2026-12-24) with ``make crossings CROSSINGS_JOBS=3`` and the bench list of
+mk/crossings.mk as committed with this record. The target runs ``signoff
+sim crossings/crossings.toml`` and collects every printed figure in
 build/crossings/summary.txt. The four drawn core cells (clamp_n, clamp_p,
-pair_n, pair_p) were simulated as extracted and every other block as its
-schematic. The offset bench ran on its nominal sample only. The wake bench
-ran with IBIAS at 10 uA and, through its rows of the IBIAS range, at 8 and
-12 uA and with a reference that ramps from 0 to 10 uA over 2 us from the PD
-release. The PD latch in pd_buf (design note 1.47) came after that commit
-and is not in these runs.
+pair_n, pair_p) were simulated as extracted by Magic and every other block
+(bias, biasok, summing, classab, pd_buf and the sequencer's kit cells) as
+its schematic. The offset and biasok_current benches ran on their nominal
+samples only. The wake bench ran with IBIAS at 10 uA and, through its rows
+of the IBIAS range, at 8 and 12 uA and with a reference that ramps from 0 to
+10 uA over 2 us from the PD release. These runs include the PD latch in
+pd_buf (design note 1.47), the BIASOK reset by PD_SEQ (design note 1.53),
+the class-AB switch that opens in power-down (design note 1.54) and the
+BIASOK current trip of design note 1.55. The target took 16.0 min of wall
+time and 45.2 min of CPU time.
 
 The crossings are defined in crossings/crossings.toml as follows.
 
@@ -74,13 +79,15 @@ The crossings are defined in crossings/crossings.toml as follows.
 ==========
 
 Every bench ran to its end at every crossing, and every row of the
-specification and of the project was met. The worst figures were a pad
-leakage of 1.225 nA at sf_1v95_85 (kept in CI by signoff/leak_sf.toml), a
-gate rise of 220.9 mV at ff_1v95_85_rchigh, a rising settling time of
-420 ns at sf_1v70_0, a phase margin of 72.4 degrees at ff_1v70_85 and a
-wake time of 1320.7 ns at ss_1v95_0 and sf_1v70_0. No block was changed
-for a crossing. The leakage bench runs at 85 C at every crossing, because
-its row is taken at that temperature.
+specification and of the project that these benches measure was met. The
+worst figures were a pad leakage of 1.225 nA at sf_1v95_85 (kept in CI by
+signoff/leak_sf.toml), a gate rise of 220.9 mV at ff_1v95_85_rchigh, a
+rising settling time of 421 ns at sf_1v70_0, a phase margin of 72.3 degrees
+at ff_1v70_85, a wake time of 1320.7 ns at ss_1v95_0 and sf_1v70_0 and a
+powered-down current of 192.1 nA at fs_1v95_85 against 200 nA (kept in CI
+by the row pd_current_fs of signoff/crossing_rows.toml). No block was
+changed for a crossing. The leakage bench runs at 85 C at every crossing,
+because its row is taken at that temperature.
 
 The first table gives the pad and buffer benches (leak, cpad, gaterise,
 settle, stability).
@@ -102,17 +109,17 @@ settle, stability).
      - 0.138
      - 168.8
      - 177.6
-     - 146.7
-     - 366
-     - 288
-     - 77.8
+     - 146.5
+     - 367
+     - 287
+     - 77.7
      - 890
      - 9.70
    * - ss_1v95_0
      - 0.147
      - 166.2
      - 199.5
-     - 158.4
+     - 158.3
      - 317
      - 303
      - 80.4
@@ -122,10 +129,10 @@ settle, stability).
      - 0.512
      - 164.2
      - 164.8
-     - 134.8
+     - 134.7
      - 242
-     - 183
-     - 72.4
+     - 182
+     - 72.3
      - 1130
      - 9.83
    * - ff_1v95_0
@@ -135,16 +142,16 @@ settle, stability).
      - 147.3
      - 218
      - 199
-     - 75.0
-     - 1160
+     - 74.9
+     - 1170
      - 9.91
    * - sf_1v70_0
      - 1.131
      - 171.9
      - 169.8
      - 131.6
-     - 420
-     - 230
+     - 421
+     - 228
      - 75.5
      - 670
      - 9.01
@@ -154,18 +161,18 @@ settle, stability).
      - 194.9
      - 161.4
      - 276
-     - 219
-     - 75.5
+     - 218
+     - 75.4
      - 1160
      - 9.78
    * - fs_1v70_0
      - 0.070
      - 166.4
      - 169.2
-     - 136.9
+     - 136.7
      - 275
-     - 268
-     - 77.6
+     - 267
+     - 77.5
      - 900
      - 9.79
    * - fs_1v95_85
@@ -175,27 +182,27 @@ settle, stability).
      - 164.8
      - 259
      - 254
-     - 77.9
+     - 77.8
      - 1390
      - 10.18
    * - ss_1v70_0_rclow
      - 0.138
      - 171.0
      - 145.0
-     - 113.5
-     - 356
-     - 223
-     - 73.9
+     - 113.3
+     - 357
+     - 222
+     - 73.8
      - 660
      - 8.96
    * - ff_1v95_85_rchigh
      - 0.553
      - 161.0
-     - 220.8
+     - 220.9
      - 187.7
      - 288
      - 265
-     - 79.4
+     - 79.3
      - 1390
      - 10.30
 
@@ -216,10 +223,10 @@ nominal offset at the five input levels in mV.
      - 1.4 V
      - VDD-0.1
    * - ss_1v70_85
-     - 1280.9
+     - 1300.9
      - 0.0001
      - 47
-     - 145.0
+     - 144.3
      - -0.33
      - -0.34
      - -0.07
@@ -229,18 +236,18 @@ nominal offset at the five input levels in mV.
      - 1320.7
      - 0.0001
      - 47
-     - 157.5
+     - 157.0
      - -0.15
      - -0.18
      - -0.06
      - -0.07
      - -0.17
    * - ff_1v70_85
-     - 1160.6
+     - 1180.6
      - 0.0001
      - 47
-     - 159.5
-     - -1.76
+     - 159.2
+     - -1.75
      - -1.48
      - -0.58
      - -0.80
@@ -249,7 +256,7 @@ nominal offset at the five input levels in mV.
      - 1200.4
      - 0.0000
      - 47
-     - 169.3
+     - 168.3
      - -0.39
      - -0.41
      - -0.15
@@ -259,39 +266,39 @@ nominal offset at the five input levels in mV.
      - 1320.7
      - 0.0001
      - 47
-     - 132.4
+     - 132.1
      - -0.24
      - -0.23
      - -0.10
      - -0.18
      - -0.26
    * - sf_1v95_85
-     - 1220.5
+     - 1240.5
      - 0.0000
      - 47
-     - 163.7
+     - 162.4
      - -0.25
      - -0.18
      - -0.08
      - -0.10
      - -0.26
    * - fs_1v70_0
-     - 1240.7
-     - 0.0000
+     - 1260.7
+     - 0.0001
      - 47
-     - 150.5
+     - 150.1
      - -0.72
      - -0.90
      - -0.22
      - -0.29
      - -0.50
    * - fs_1v95_85
-     - 1180.5
+     - 1200.6
      - 0.0004
      - 47
-     - 180.2
-     - -0.91
-     - -1.83
+     - 179.5
+     - -0.89
+     - -1.82
      - -0.09
      - -0.37
      - -1.52
@@ -299,18 +306,18 @@ nominal offset at the five input levels in mV.
      - 1300.9
      - 0.0000
      - 47
-     - 136.6
+     - 136.2
      - -0.26
      - -0.31
      - -0.09
      - -0.13
      - -0.22
    * - ff_1v95_85_rchigh
-     - 1200.5
-     - 0.0004
+     - 1220.4
+     - 0.0005
      - 47
-     - 176.0
-     - -1.47
+     - 174.8
+     - -1.46
      - -1.29
      - -0.54
      - -0.75
@@ -318,9 +325,10 @@ nominal offset at the five input levels in mV.
 
 The third table gives the wake bench at both ends of the IBIAS range and
 with the 2 us reference ramp. The ramp row judges the READY error alone,
-which is at most 0.0808 % at ff_1v95_85_rchigh against 0.1 %. With the
-ramp READY came 2000.5 to 2440.9 ns after the release, over the 2000 ns of
-wake_time, which no row judges in that case (design note 1.45).
+which is at most 0.0762 % at ff_1v95_85_rchigh against 0.1 %. With the
+ramp READY came 2020.5 to 2380.9 ns after the release, over the 2000 ns of
+wake_time, which no row judges in that case (design note 1.45). The wake
+time at 8 uA is longest, 1420.7 ns, at ss_1v95_0.
 
 .. list-table::
    :header-rows: 1
@@ -334,82 +342,152 @@ wake_time, which no row judges in that case (design note 1.45).
      - Wake, ramp (ns)
      - Error, ramp (%)
    * - ss_1v70_85
-     - 1360.9
+     - 1380.9
      - 0.0001
-     - 1240.9
+     - 1260.9
      - 0.0001
-     - 167.8
-     - 2160.8
-     - 0.0352
+     - 166.3
+     - 2180.9
+     - 0.0323
    * - ss_1v95_0
-     - 1400.7
+     - 1420.7
      - 0.0001
-     - 1260.7
+     - 1280.7
      - 0.0001
-     - 181.9
-     - 2200.7
-     - 0.0136
+     - 181.1
+     - 2220.7
+     - 0.0124
    * - ff_1v70_85
-     - 1220.6
+     - 1240.6
      - 0.0001
      - 1140.6
      - 0.0001
-     - 184.4
-     - 2020.6
-     - 0.0587
+     - 183.7
+     - 2040.6
+     - 0.0551
    * - ff_1v95_0
      - 1260.4
      - 0.0001
      - 1160.4
      - 0.0000
-     - 195.2
+     - 194.3
      - 2100.4
-     - 0.0124
+     - 0.0126
    * - sf_1v70_0
      - 1400.7
      - 0.0001
      - 1260.7
      - 0.0001
-     - 153.7
+     - 153.3
      - 2220.7
-     - 0.0115
+     - 0.0121
    * - sf_1v95_85
-     - 1280.5
-     - 0.0001
-     - 1180.5
+     - 1300.5
      - 0.0000
-     - 189.0
-     - 2060.5
-     - 0.0339
+     - 1200.5
+     - 0.0000
+     - 187.5
+     - 2100.5
+     - 0.0264
    * - fs_1v70_0
-     - 1320.7
+     - 1340.7
      - 0.0000
-     - 1200.7
+     - 1220.7
      - 0.0001
-     - 174.0
+     - 173.0
      - 2160.7
-     - 0.0187
+     - 0.0189
    * - fs_1v95_85
-     - 1240.6
+     - 1260.6
      - 0.0004
-     - 1140.6
+     - 1160.6
      - 0.0004
-     - 207.7
-     - 2020.6
-     - 0.0752
+     - 206.5
+     - 2040.6
+     - 0.0705
    * - ss_1v70_0_rclow
      - 1400.9
      - 0.0001
      - 1240.9
      - 0.0001
-     - 158.1
-     - 2440.9
-     - 0.0014
+     - 157.8
+     - 2380.9
+     - 0.0009
    * - ff_1v95_85_rchigh
-     - 1260.5
+     - 1280.4
      - 0.0004
-     - 1160.5
+     - 1180.4
      - 0.0005
-     - 202.7
-     - 2000.5
-     - 0.0808
+     - 201.0
+     - 2020.5
+     - 0.0762
+
+The fourth table gives the powered-down supply current (pdcurrent bench, PD
+high, CLK held low, pad at 0.9 V, IBIAS source set to 10 uA), the BIASOK
+current trip on the nominal sample (biasok_current bench, IBIAS ramped until
+BIASOK rises) and the time from the PD release to BIASOK in the wake bench
+at 10 and 8 uA. The powered-down current is 56.1 nA at ff_1v70_85, 60.5 nA
+at ff_1v95_85_rchigh and 192.1 nA at fs_1v95_85, the three crossings with
+fast NMOS at 85 C, and 3 nA or less at every other crossing. The trip spans
+3.09 uA at ff_1v95_85_rchigh to 6.44 uA at ss_1v70_0_rclow. Both ends over
+30 mismatch samples are rows of signoff/crossing_rows.toml (design note
+1.55).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PD current (nA)
+     - Trip (uA)
+     - BIASOK, 10 uA (ns)
+     - BIASOK, 8 uA (ns)
+   * - ss_1v70_85
+     - 1.99
+     - 4.01
+     - 369.3
+     - 446.2
+   * - ss_1v95_0
+     - 0.77
+     - 4.34
+     - 397.1
+     - 484.9
+   * - ff_1v70_85
+     - 56.1
+     - 4.56
+     - 248.9
+     - 303.5
+   * - ff_1v95_0
+     - 1.12
+     - 4.97
+     - 273.4
+     - 337.0
+   * - sf_1v70_0
+     - 0.52
+     - 4.73
+     - 391.0
+     - 475.7
+   * - sf_1v95_85
+     - 2.99
+     - 3.94
+     - 310.7
+     - 376.8
+   * - fs_1v70_0
+     - 2.14
+     - 4.91
+     - 330.3
+     - 403.5
+   * - fs_1v95_85
+     - 192.1
+     - 4.08
+     - 266.4
+     - 323.4
+   * - ss_1v70_0_rclow
+     - 0.50
+     - 6.44
+     - 371.8
+     - 468.1
+   * - ff_1v95_85_rchigh
+     - 60.5
+     - 3.09
+     - 282.1
+     - 339.8

@@ -140,13 +140,14 @@ Every figure of this datasheet holds under the conditions below.
 
 Every row of the specification holds with IBIAS anywhere from 8 to 12 uA
 (doc/ibias_range.rst). Two rows of the project's own do not: at 8 uA and
-ss_cold the rising and falling slew rates are 3.80 and 3.75 V/us against
-the 4 V/us of ``slew_rise`` and ``slew_fall``, because the slew currents are
-mirrored from IBIAS (design note 1.44). Both rows run at 10 uA in CI. Outside that range READY still never rises while OUT
-is more than 0.1 % from its final value, for any steady IBIAS and for a
-reference that ramps up from the PD release over 2 us or less. Below the
-BIASOK trip READY stays low, and between the trip and 8 uA it rises only
-after OUT has settled, although the wake-up may then exceed 2 us.
+ss_cold the rising and falling slew rates are 3.80 and 3.75 V/us against the
+4 V/us of ``slew_rise`` and ``slew_fall``, because the slew currents are
+mirrored from IBIAS (design note 1.44). Both rows run at 10 uA in CI.
+Outside that range READY still never rises while OUT is more than 0.1 % from
+its final value, for any steady IBIAS and for a reference that ramps up from
+the PD release over 2 us or less. Below the BIASOK trip READY stays low, and
+between the trip and 8 uA it rises only after OUT has settled, although the
+wake-up may then exceed 2 us.
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C) and
 ff_hot (ff, 1.95 V, 85 C), with the resistors and capacitors at their
@@ -289,8 +290,8 @@ R12 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
 every sample at ss, 1.7 V, 0 C with low resistors, and the lowest sample at
 ff, 1.95 V, 85 C with high resistors lies 0.76 uA above the 2 uA at which
 the count still covers the settling there. 3.5 uA is that current at
-ss_cold (design note 1.39). On the nominal sample the trip spans 3.08 to
-6.44 uA over the ten crossings.
+ss_cold (design note 1.39). On the nominal sample the trip spans 3.09 to
+6.44 uA over the ten crossings (doc/crossings.rst, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -781,10 +782,9 @@ resistors, with a sigma of 0.27 uA and 1.15 uA of margin (section 4).
 
 Each block's shortest bench ran once at ten crossings of process, supply,
 temperature and passives, outside CI (``make crossings`` on commit
-a7c5300, before the PD latch of design note 1.47, recorded in
-doc/crossings.rst). The drawn core was extracted and
-the other blocks simulated as schematics. Every row was met at every
-crossing. The worst figures of that record are listed below.
+942d894, 2026-12-24, recorded in doc/crossings.rst). The drawn core was
+extracted and the other blocks simulated as schematics. Every row was met
+at every crossing. The worst figures of that record are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -803,34 +803,40 @@ crossing. The worst figures of that record are listed below.
      - 220.9 mV
      - ff, 1.95 V, 85 C, high passives
    * - Settling, rising
-     - 420 ns
+     - 421 ns
      - sf, 1.7 V, 0 C
    * - Settling, falling
      - 303 ns
      - ss, 1.95 V, 0 C
    * - Phase margin
-     - 72.4 deg
+     - 72.3 deg
      - ff, 1.7 V, 85 C
    * - Wake-up
      - 1320.7 ns
      - ss, 1.95 V, 0 C and sf, 1.7 V, 0 C
    * - Wake-up, IBIAS at 8 uA
-     - 1400.9 ns
-     - ss, 1.7 V, 0 C, low passives
+     - 1420.7 ns
+     - ss, 1.95 V, 0 C
    * - Output error when READY rises
-     - 0.0004 %
+     - 0.0005 %
      - ff, 1.95 V, 85 C, high passives
    * - Output error when READY rises, 2 us IBIAS ramp
-     - 0.0808 %
+     - 0.0762 %
      - ff, 1.95 V, 85 C, high passives
    * - Active supply current
-     - 180.2 uA
+     - 179.5 uA
      - fs, 1.95 V, 85 C
    * - Active supply current, IBIAS at 12 uA
-     - 207.7 uA
+     - 206.5 uA
      - fs, 1.95 V, 85 C
+   * - Powered-down supply current
+     - 192.1 nA
+     - fs, 1.95 V, 85 C
+   * - BIASOK current trip, nominal sample
+     - 3.09 to 6.44 uA
+     - ff, 1.95 V, 85 C, high passives to ss, 1.7 V, 0 C, low passives
 
-With the 2 us ramp of IBIAS, READY rose 2000.5 to 2440.9 ns after the
+With the 2 us ramp of IBIAS, READY rose 2020.5 to 2380.9 ns after the
 release at the crossings. Only the output error is held to a limit in that
 case.
 
@@ -891,7 +897,8 @@ gpb_core, buffer on, with the pad at 0.1 V, 0.9 V and VDD minus 0.1 V. 85 C
 is one of the fit temperatures, so this checks the model's equations and
 the clamps-alone fit, and the same comparison at 70 C, outside the fit, is
 printed without a limit. The figures below come from the model bench runs
-of ``make frames`` on commit a7c5300 (doc/model_frames.rst), one a corner.
+of ``make frames`` on commit 942d894 (2026-12-24, doc/model_frames.rst),
+one a corner.
 The transistor figures are those of the drawn core extracted with the other
 blocks as schematics, and the model figures those of the model card fitted
 in the same run.
@@ -907,35 +914,35 @@ in the same run.
    * - Bandwidth, NMOS pair alone
      - 4.54 MHz
      - 4.40 MHz
-     - 4.89 MHz
+     - 4.90 MHz
    * - Bandwidth, PMOS pair alone
-     - 5.22 MHz
+     - 5.23 MHz
      - 4.46 MHz
      - 5.51 MHz
    * - Bandwidth, widest level
-     - 10.79 MHz
-     - 9.29 MHz
-     - 10.61 MHz
+     - 10.80 MHz
+     - 9.30 MHz
+     - 10.62 MHz
    * - Second pole, NMOS and PMOS pair
-     - 19.3, 22.2 MHz
-     - 30.4, 23.2 MHz
-     - 9.4, 19.5 MHz
+     - 19.4, 22.0 MHz
+     - 30.5, 23.0 MHz
+     - 9.5, 19.4 MHz
    * - Zero, NMOS pair, and the level from which it acts
-     - 7.85 MHz, 0.525 V
-     - 7.03 MHz, 0.525 V
+     - 7.81 MHz, 0.525 V
+     - 7.00 MHz, 0.525 V
      - 7.51 MHz, 1.225 V
    * - Slew rate, rising and falling
      - 6.26, 5.70 V/us
      - 5.01, 4.74 V/us
      - 7.08, 6.73 V/us
    * - Settling, rising step, transistors and model
-     - 280.8, 283.8 ns
-     - 448.3, 387.7 ns
-     - 224.0, 253.2 ns
+     - 281.1, 284.1 ns
+     - 448.9, 388.1 ns
+     - 224.2, 253.1 ns
    * - Settling, falling step, transistors and model
-     - 244.7, 234.1 ns
-     - 313.7, 318.6 ns
-     - 188.0, 211.1 ns
+     - 244.1, 233.6 ns
+     - 313.3, 318.4 ns
+     - 186.9, 211.3 ns
    * - settle_error_pct (the worse step, at most 20 %)
      - 4.3 %
      - 13.5 %
@@ -951,15 +958,15 @@ in the same run.
 
 The falling slew rate is within 10 % of the rising one at every corner
 (design note 1.35). At ss_cold the model's rising step is 13.5 % fast, and
-at ff_hot both steps are slow by 12 to 13 %. FASTCHG and the bias start-up
-are not modelled, so the model starts to slew as soon as PD falls.
+at ff_hot both steps are slow by 12.9 and 13.1 %. FASTCHG and the bias
+start-up are not modelled, so the model starts to slew as soon as PD falls.
 
 ``make frames`` runs the model, with each corner's parameters, over a train
 of frames that takes every step between the levels 0.1 V, 0.2 V and so on up
 to VDD minus 0.1 V, in both directions. doc/model_frames.rst records the
-command, the parameters and every result. In the run on commit a7c5300 the
+command, the parameters and every result. In the run on commit 942d894 the
 worst step on the model is 0.10 to 1.60 V at ss_cold, which settles in
-507.1 ns. Every step settled and none failed.
+507.5 ns. Every step settled and none failed.
 
 8. Sequencer
 ============
@@ -1108,27 +1115,25 @@ gulpadbuffer) carry estimated wire loads.
 The plots below are written by ``make plots``, which runs the settle,
 stability, leak and frame benches with ``signoff sim`` into build/plots and
 draws them with scripts/plot_datasheet.py. They were made on commit
-a7c5300, before the PD latch of design note 1.47 and before the frame
-bench took its 0.5 us steps (design note 1.51), with the drawn core
-extracted and the other blocks as schematics, and every figure quoted in
-this section comes from those runs. The frame plot therefore shows steps of
-0.8 us. Running
-``make frame``, the main job, writes its own plot to build/frame_tt.png and
-leaves these files alone.
+942d894 (2026-12-24), with the drawn core extracted and the other blocks as
+schematics, and every figure quoted in this section comes from those runs.
+Running ``make frame``, the main job, writes its own plot to
+build/frame_tt.png and leaves these files alone.
 
 The settling plot shows the 0.4 to 1.4 V step and back at each corner, with
 the error against the 0.1 % band below. The rising step is the slower one
-at every corner, 448 ns against 314 ns at ss_cold.
+at every corner, 449 ns against 313 ns at ss_cold.
 
 .. image:: settle_corners.png
    :alt: Settling of the 0.4 to 1.4 V step and back at tt, ss_cold and ff_hot
 
 The phase margin is taken at every input level from 0 V to VDD in 25 mV
-steps. The worst is 73.6 deg at 0.375 V at ff_hot, where the NMOS pair
+steps. The worst is 73.4 deg at 0.375 V at ff_hot, where the NMOS pair
 comes on. At 0 V the output stage is at its rail and the loop gain stays
 under 0 dB at ff_hot, so no margin exists there (marked with a cross). At tt
-and ss_cold the gain at 0 V only just reaches 0 dB, at 34 and 43 kHz, which
-gives the high margins at the left edge. The loop gain beside it is that of
+and ss_cold the gain at 0 V peaks at only 2.2 and 7.8 dB and crosses 0 dB
+at 1.07 and 1.15 MHz, which gives the high margins at the left edge
+(design note 1.54). The loop gain beside it is that of
 ff_hot at four levels.
 
 .. image:: stability_levels.png
@@ -1147,7 +1152,7 @@ staircase from 0.4 to 1.4 V and back and steps to 0.1 V and VDD minus
 0.1 V, with OUT compared with PAD at the end of every step. While the bias
 lines charge after the release, OUT overshoots to about 0.75 V with the
 pad at 0.4 V. It is back within 0.1 % 0.6 us after the release and READY
-rises 1.24 us after it.
+rises 1.26 us after it.
 
 .. image:: frame_tt.png
    :alt: Whole-circuit frame at tt

@@ -643,6 +643,8 @@ with it. The measurements themselves stand in run.log, with a READY peak of
 0.39 V and the line printed. The bench was not changed. Printing
 ready_invalid_ns and ready_peak on a line of their own would keep them
 where OUT does not move.
+In the run on commit 942d894 OUT ended at 6 mV at tt and 4 mV at
+ss_cold, and the line printed at every corner (doc/ibias_range.rst).
 
 1.47 Part of the sequencer reset by a sub-nanosecond PD pulse
 -------------------------------------------------------------
@@ -963,6 +965,16 @@ exception is the spread row ``quiescent_spread``, which went from 0.0558 to
 of the switch gives 0.0459 as well. The fixed-seed mismatch draws follow
 the order of the devices in the netlist, so the change comes from the
 samples and not from the switch.
+
+At 0 V input, where the output cannot follow the pad, the loop drives more
+than the quiescent current through the control and the switch saturates:
+GNS rests at 1.377 V and GN at 0.932 V at tt (operating point of the
+stability deck), against 6 mV across the switch at 0.1 V. The loop gain at
+that level peaks at 2.2 dB and now crosses 0 dB at 1.07 MHz instead of
+34 kHz, with 137.8 instead of 135.5 deg of margin (stability bench at tt
+on commits 391fed1 and 4d65c23). From 0.025 V up the margins agree within
+0.01 deg. The phase-margin rows take the worst level, which lies between
+0.1 and 0.425 V at the sign-off corners.
 
 1.55 BIASOK current trip at the resistor crossings
 --------------------------------------------------

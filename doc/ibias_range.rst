@@ -9,9 +9,11 @@ Every bias line of the macro is mirrored from IBIAS, so the slew rate, the
 bandwidth and the charging of the filtered bias lines all follow it. The
 datasheet gives IBIAS a range of 8 to 12 uA. BIASOK rises only once a copy
 of the PMOS line carries its current, and its current trip lies near 4 to
-5 uA (design notes 1.39 and 1.40). Below the trip READY must stay low.
+5 uA at the sign-off corners (design notes 1.39, 1.40 and 1.55). Below the
+trip READY must stay low.
 
-The benches ran on commit a7c5300 with ``make ibias IBIAS_JOBS=3`` and
+The benches ran on commit 942d894 (2026-12-24) with ``make ibias
+IBIAS_JOBS=3`` and
 the bench lists of mk/ibias.mk as committed with this record. The target
 runs ``signoff sim signoff/gulpadbuffer.toml`` on each bench at tt, ss_cold
 and ff_hot on the nominal sample (``--samples 0``) and collects every
@@ -21,10 +23,11 @@ Magic, and bias with biasok, summing, classab, pd_buf and the sequencer's
 kit cells as their schematics. IBIAS comes from VDD through the PMOS mirror
 of bench/ibias_source.spice. The active current at 12 uA comes from one more
 run on the same tree, ``signoff sim signoff/gulpadbuffer.toml wake --corner
-tt --samples 0 --at ibias=12u``, with the same netlists. The PD latch in
-pd_buf (design note 1.47) and the shorter wake window came after that
-commit and are not in these runs, so the pd_current figures below predate
-the latch's leakage.
+tt --samples 0 --at ibias=12u``, with the same netlists. These runs include
+the PD latch in pd_buf (design note 1.47), the BIASOK reset by PD_SEQ
+(design note 1.53), the class-AB switch that opens in power-down (design
+note 1.54) and the BIASOK current trip of design note 1.55. The target took
+30.7 min of wall time and 88.6 min of CPU time.
 
 2. Rows at 8 and 12 uA
 ======================
@@ -69,40 +72,40 @@ pd_current are given for comparison.
      - 159.8
    * - gate_rise
      - at most 300 mV
-     - 180.6
+     - 180.7
      - 180.6
      - 174.4
      - 174.4
-     - 187.9
+     - 188.0
      - 188.0
    * - settling
      - at most 1000 ns
-     - 341.9
-     - 240.4
-     - 552.3
-     - 378.6
-     - 275.2
-     - 190.0
+     - 342.2
+     - 240.7
+     - 553.0
+     - 379.1
+     - 275.4
+     - 190.2
    * - phase_margin
      - at least 55 deg
-     - 76.4
-     - 77.2
-     - 78.4
-     - 79.1
-     - 73.3
-     - 73.8
+     - 76.3
+     - 77.1
+     - 78.3
+     - 79.0
+     - 73.2
+     - 73.6
    * - startup
      - at most 10 mV
      - 0.117
      - 0.110
      - 0.089
      - 0.069
-     - 0.380
-     - 0.476
+     - 0.379
+     - 0.475
    * - frame_typical
      - at most 5 mV
      - 0.337
-     - 0.371
+     - 0.370
      -
      -
      -
@@ -110,19 +113,19 @@ pd_current are given for comparison.
    * - frame_corners
      - at most 5 mV
      - 0.337
-     - 0.371
-     - 0.255
-     - 0.201
-     - 1.174
+     - 0.370
+     - 0.254
+     - 0.200
+     - 1.167
      - 1.549
    * - pd_current (stretch)
      - at most 200 nA
-     - 1.15
-     - 1.15
-     - 0.51
-     - 0.51
-     - 159.6
-     - 159.6
+     - 0.81
+     - 0.81
+     - 0.50
+     - 0.50
+     - 60.5
+     - 60.5
 
 The second table gives the rows of the project's own.
 
@@ -141,35 +144,35 @@ The second table gives the rows of the project's own.
    * - gate_dip
      - at most 300 mV
      - 145.4
-     - 145.3
-     - 137.7
-     - 137.7
+     - 145.1
+     - 137.6
+     - 137.5
      - 154.8
-     - 154.6
+     - 154.5
    * - settling_fall
      - at most 1000 ns
-     - 298.9
-     - 208.6
-     - 384.1
-     - 266.6
-     - 234.9
-     - 157.2
+     - 298.2
+     - 208.1
+     - 383.6
+     - 266.2
+     - 233.9
+     - 156.2
    * - settling_full_rise
      - at most 1000 ns
-     - 595.9
-     - 409.4
-     - 718.2
-     - 482.3
-     - 446.0
-     - 314.6
+     - 596.7
+     - 409.9
+     - 719.0
+     - 482.8
+     - 446.5
+     - 314.9
    * - settling_full_fall
      - at most 1000 ns
-     - 480.6
-     - 330.5
-     - 556.7
-     - 380.5
-     - 436.4
-     - 303.2
+     - 480.3
+     - 330.2
+     - 556.3
+     - 380.3
+     - 436.2
+     - 303.0
    * - slew_rise
      - at least 4 V/us
      - 4.93
@@ -177,23 +180,23 @@ The second table gives the rows of the project's own.
      - 3.80, missed
      - 5.49
      - 5.66
-     - 8.56
+     - 8.55
    * - slew_fall
      - at least 4 V/us
      - 4.53
      - 6.85
      - 3.75, missed
      - 5.67
-     - 5.41
-     - 8.05
+     - 5.40
+     - 8.04
    * - startup_medium
      - at most 10 mV
      - 0.117
      - 0.110
      - 0.089
      - 0.069
-     - 0.380
-     - 0.476
+     - 0.379
+     - 0.475
    * - ready_valid
      - 0 ns
      - 0
@@ -220,18 +223,19 @@ The second table gives the rows of the project's own.
      - 0
    * - biasok_supply
      - at most 1.65 V
-     - 1.420
      - 1.421
-     - 1.493
+     - 1.421
      - 1.494
-     - 1.332
+     - 1.494
+     - 1.331
      - 1.331
 
-At 12 uA the powered-down current at ff_hot (pd_current) is 159.6 nA, the
+At 12 uA the powered-down current at ff_hot (pd_current) is 60.5 nA, the
 same as at 8 uA, because IBIAS is cut from its reference diode while PD is
-high. The active current at tt (idd_active) is 177.4 uA at 12 uA against
-at most 250 uA. In the same run READY rose 1200.6 ns after the release,
-and the bench printed a READY error of 0 %.
+high. With CLK running it is 61.9 to 62.0 nA there (pd_current_clock,
+printed without a limit). The active current at tt (idd_active) is
+176.3 uA at 12 uA against at most 250 uA. In the same run READY rose
+1220.6 ns after the release, and the bench printed a READY error of 0 %.
 
 On the nominal sample the offset lies between -1.52 and -0.07 mV at the
 five input levels, both currents and every corner, with the largest at VDD
@@ -262,81 +266,83 @@ The following rows were not run at 8 and 12 uA by this record.
 The wake bench (pad at 1.4 V, 50 MHz clock) ran over steady IBIAS levels of
 0, 3, 4, 5, 6 and 20 uA, each also with a reference that ramps from 0 to that
 level over 2 us from the PD release, and over ramps of 0.5, 1 and 1.5 us to
-8, 10 and 12 uA. READY never rose while OUT was more than 0.1 % from its
+8, 10 and 12 uA. The run lasts 2.1 us after the release, and 1.2 us more
+with the 2 us ramp. READY never rose while OUT was more than 0.1 % from its
 final value, in any run.
 
-At 0, 3 and 4 uA READY stayed below 0.02 mV at every corner. The bench
-then prints only ready_invalid_ns, ready_peak and settled_ns, and signoff
+At 0, 3 and 4 uA READY stayed below 0.2 mV at every corner. The bench then
+prints only ready_invalid_ns, ready_peak and settled_ns, and signoff
 reports the other wake rows as not measured, which is the expected outcome
-below the trip. At 0 uA at tt and ss_cold the bench printed nothing, because
-OUT stays near 0 V without bias and the settling measurement found no
-crossing (design note 1.46). READY's peak and invalid time for those runs
-were read from the measurements in their run.log. The bench times BIASOK
-only when READY rises. In every run where both rose, READY followed BIASOK
-by 921 to 941 ns, so where READY stayed low BIASOK did not rise within
-1.45 us of the release (3.45 us with the 2 us ramp).
+below the trip. The bench times BIASOK only when READY rises. In every run
+where both rose, READY followed BIASOK by 922.9 to 937.1 ns, so where READY
+stayed low BIASOK did not rise within 1.16 us of the release (2.36 us with
+the 2 us ramp).
 
 The table below gives the steady levels. Times count from the PD release,
 Settled is the last exit of OUT from the 0.1 % band, and Error is OUT's
-error when READY rises.
+error when READY rises. Without IBIAS OUT does not follow the pad and ends
+the run at 6 mV at tt, 4 mV at ss_cold and 0.38 V at ff_hot. The band is
+0.1 % of that final value, 4 to 6 uV at tt and ss_cold and 0.38 mV at
+ff_hot, so Settled at 0 uA is the last move across that band, not a
+settling time.
 
 ======= ========== =============== ========== ============ ============ ========= =========
 Corner  IBIAS (uA) BIASOK (ns)     READY peak Invalid (ns) Settled (ns) Wake (ns) Error (%)
 ======= ========== =============== ========== ============ ============ ========= =========
-tt      0          none by 1.45 us 0.014 mV   0            -            -         -
-tt      3          none by 1.45 us 0.014 mV   0            1376         -         -
-tt      4          none by 1.45 us 0.013 mV   0            1068         -         -
-tt      5          672.8           1.80 V     0            888          1600.6    0.0001
-tt      6          517.9           1.80 V     0            760          1440.6    0.0001
-tt      20         178.5           1.80 V     0            312          1100.6    0.0000
-ss_cold 0          none by 1.45 us 0.014 mV   0            -            -         -
-ss_cold 3          none by 1.45 us 0.008 mV   0            2159         -         -
-ss_cold 4          none by 1.45 us 0.008 mV   0            1685         -         -
-ss_cold 5          937.2           1.70 V     0            1378         1860.9    0.0003
-ss_cold 6          690.4           1.70 V     0            1174         1620.9    0.0003
-ss_cold 20         247.9           1.70 V     0            464          1180.9    0.0001
-ff_hot  0          none by 1.45 us 0.018 mV   0            -            -         -
-ff_hot  3          none by 1.45 us 0.018 mV   0            970          -         -
-ff_hot  4          none by 1.45 us 0.018 mV   0            762          -         -
-ff_hot  5          454.6           1.95 V     0            634          1380.5    0.0001
-ff_hot  6          362.5           1.95 V     0            547          1300.5    0.0001
-ff_hot  20         127.9           1.95 V     0            221          1060.5    0.0002
+tt      0          none by 1.16 us 0.194 mV   0            2078         -         -
+tt      3          none by 1.16 us 0.194 mV   0            1380         -         -
+tt      4          none by 1.16 us 0.194 mV   0            1071         -         -
+tt      5          676.2           1.80 V     0            889          1600.6    0.0001
+tt      6          532.5           1.80 V     0            762          1460.6    0.0001
+tt      20         186.7           1.80 V     0            312          1120.6    0.0000
+ss_cold 0          none by 1.16 us 0.186 mV   0            1049         -         -
+ss_cold 3          none by 1.16 us 0.186 mV   0            2035         -         -
+ss_cold 4          none by 1.16 us 0.186 mV   0            1685         -         -
+ss_cold 5          887.8           1.70 V     0            1381         1820.9    0.0006
+ss_cold 6          697.5           1.70 V     0            1176         1620.9    0.0003
+ss_cold 20         257.5           1.70 V     0            464          1180.9    0.0001
+ff_hot  0          none by 1.16 us 0.199 mV   0            2033         -         -
+ff_hot  3          none by 1.16 us 0.198 mV   0            974          -         -
+ff_hot  4          none by 1.16 us 0.199 mV   0            764          -         -
+ff_hot  5          488.3           1.95 V     0            636          1420.4    0.0001
+ff_hot  6          385.7           1.95 V     0            549          1320.4    0.0001
+ff_hot  20         136.8           1.95 V     0            222          1060.4    0.0001
 ======= ========== =============== ========== ============ ============ ========= =========
 
 The table below gives the same levels reached by a 2 us ramp from the
 release. At 0 uA the ramp stays at zero, so those runs repeat the steady
-case.
+case over a longer run.
 
 ======= ========== =============== ========== ============ ============ ========= =========
 Corner  IBIAS (uA) BIASOK (ns)     READY peak Invalid (ns) Settled (ns) Wake (ns) Error (%)
 ======= ========== =============== ========== ============ ============ ========= =========
-tt      0          none by 3.45 us 0.014 mV   0            -            -         -
-tt      3          none by 3.45 us 0.014 mV   0            2461         -         -
-tt      4          none by 3.45 us 0.014 mV   0            2125         -         -
-tt      5          2039.7          1.80 V     0            1895         2960.6    0.0001
-tt      6          1730.0          1.80 V     0            1741         2660.6    0.0001
-tt      20         822.6           1.80 V     0            1004         1760.6    0.0423
-ss_cold 0          none by 3.45 us 0.014 mV   0            -            -         -
-ss_cold 3          none by 3.45 us 0.014 mV   0            3271         -         -
-ss_cold 4          none by 3.45 us 0.013 mV   0            2742         -         -
-ss_cold 5          2166.7          1.70 V     0            2426         3100.9    0.0002
-ss_cold 6          1842.1          1.70 V     0            2202         2780.9    0.0005
-ss_cold 20         938.6           1.70 V     0            1258         1860.9    0.0458
-ff_hot  0          none by 3.45 us 0.018 mV   0            -            -         -
-ff_hot  3          none by 3.45 us 0.018 mV   0            2045         -         -
-ff_hot  4          none by 3.45 us 0.018 mV   0            1785         -         -
-ff_hot  5          1886.6          1.95 V     0            1609         2820.5    0.0001
-ff_hot  6          1599.3          1.95 V     0            1479         2520.5    0.0024
-ff_hot  20         717.8           1.95 V     0            851          1640.5    0.0667
+tt      0          none by 2.36 us 0.194 mV   0            3278         -         -
+tt      3          none by 2.36 us 0.194 mV   0            2465         -         -
+tt      4          none by 2.36 us 0.194 mV   0            2128         -         -
+tt      5          1990.3          1.80 V     0            1897         2920.6    0.0001
+tt      6          1697.7          1.80 V     0            1743         2620.6    0.0004
+tt      20         835.7           1.80 V     0            1005         1760.6    0.0425
+ss_cold 0          none by 2.36 us 0.186 mV   0            2249         -         -
+ss_cold 3          none by 2.36 us 0.186 mV   0            3183         -         -
+ss_cold 4          none by 2.36 us 0.186 mV   0            2744         -         -
+ss_cold 5          2070.2          1.70 V     0            2425         3000.9    0.0000
+ss_cold 6          1803.8          1.70 V     0            2204         2740.9    0.0002
+ss_cold 20         949.9           1.70 V     0            1259         1880.9    0.0461
+ff_hot  0          none by 2.36 us 0.199 mV   0            3204         -         -
+ff_hot  3          none by 2.36 us 0.199 mV   0            2050         -         -
+ff_hot  4          none by 2.36 us 0.199 mV   0            1788         -         -
+ff_hot  5          1928.4          1.95 V     0            1612         2860.4    0.0001
+ff_hot  6          1637.2          1.95 V     0            1481         2560.4    0.0018
+ff_hot  20         737.3           1.95 V     0            853          1660.4    0.0655
 ======= ========== =============== ========== ============ ============ ========= =========
 
 Between the trip and the range (5 and 6 uA) READY rose after OUT had
-settled, with the error at 0.0024 % at most. The wake time then exceeds
-2000 ns with the 2 us ramp (2520.5 to 3100.9 ns), and stays within it for a
-steady current. At 20 uA the error with the 2 us ramp reaches 0.0667 % at
-ff_hot. READY then rises 0.14 to 0.36 us before the reference reaches 20 uA,
-and OUT still moves with the rising bias. The
-active current at 20 uA is 267.1 uA at tt, above the 250 uA of idd_active.
+settled, with the error at 0.0018 % at most. The wake time then exceeds
+2000 ns with the 2 us ramp (2560.4 to 3000.9 ns), and stays within it for a
+steady current. At 20 uA the error with the 2 us ramp reaches 0.0655 % at
+ff_hot. READY then rises 0.12 to 0.34 us before the reference reaches
+20 uA, and OUT still moves with the rising bias. The active current at
+20 uA is 264.1 uA at tt, above the 250 uA of idd_active.
 
 The table below gives the shorter ramps to the ends and the middle of the
 range.
@@ -344,36 +350,36 @@ range.
 ======= ========== ========= =========== ========== ============ ============ ========= =========
 Corner  IBIAS (uA) Ramp (us) BIASOK (ns) READY peak Invalid (ns) Settled (ns) Wake (ns) Error (%)
 ======= ========== ========= =========== ========== ============ ============ ========= =========
-tt      8          0.5       671.3       1.80 V     0            890          1600.6    0.0000
-tt      8          1         920.1       1.80 V     0            1138         1860.6    0.0000
-tt      8          1.5       1143.5      1.80 V     0            1336         2080.6    0.0002
-tt      10         0.5       593.4       1.80 V     0            791          1520.6    0.0000
-tt      10         1         822.6       1.80 V     0            1006         1760.6    0.0003
-tt      10         1.5       1011.5      1.80 V     0            1215         1940.6    0.0014
-tt      12         0.5       542.5       1.80 V     0            716          1480.6    0.0000
-tt      12         1         752.4       1.80 V     0            928          1680.6    0.0001
-tt      12         1.5       920.1       1.80 V     0            1112         1860.6    0.0031
-ss_cold 8          0.5       796.2       1.70 V     0            1201         1720.9    0.0000
-ss_cold 8          1         1045.9      1.70 V     0            1447         1980.9    0.0000
-ss_cold 8          1.5       1285.5      1.70 V     0            1688         2220.9    0.0004
-ss_cold 10         0.5       696.9       1.70 V     0            1041         1620.9    0.0000
-ss_cold 10         1         938.6       1.70 V     0            1285         1860.9    0.0002
-ss_cold 10         1.5       1145.3      1.70 V     0            1510         2080.9    0.0008
-ss_cold 12         0.5       632.8       1.70 V     0            934          1560.9    0.0001
-ss_cold 12         1         860.9       1.70 V     0            1175         1800.9    0.0006
-ss_cold 12         1.5       1045.8      1.70 V     0            1391         1980.9    0.0021
-ff_hot  8          0.5       571.3       1.95 V     0            734          1500.5    0.0001
-ff_hot  8          1         805.6       1.95 V     0            945          1740.5    0.0004
-ff_hot  8          1.5       1015.6      1.95 V     0            1136         1940.5    0.0059
-ff_hot  10         0.5       512.5       1.95 V     0            656          1440.4    0.0001
-ff_hot  10         1         717.8       1.95 V     0            854          1640.5    0.0027
-ff_hot  10         1.5       889.7       1.95 V     0            1026         1820.5    0.0130
-ff_hot  12         0.5       470.6       1.95 V     0            602          1400.4    0.0001
-ff_hot  12         1         655.3       1.95 V     0            786          1580.5    0.0051
-ff_hot  12         1.5       805.6       1.95 V     0            944          1740.5    0.0213
+tt      8          0.5       684.7       1.80 V     0            895          1620.6    0.0000
+tt      8          1         933.6       1.80 V     0            1138         1860.6    0.0000
+tt      8          1.5       1155.1      1.80 V     0            1337         2080.6    0.0004
+tt      10         0.5       605.2       1.80 V     0            787          1540.6    0.0000
+tt      10         1         835.7       1.80 V     0            1007         1760.6    0.0002
+tt      10         1.5       1024.8      1.80 V     0            1208         1960.6    0.0013
+tt      12         0.5       553.2       1.80 V     0            717          1480.6    0.0000
+tt      12         1         765.0       1.80 V     0            929          1700.6    0.0001
+tt      12         1.5       933.6       1.80 V     0            1113         1860.6    0.0034
+ss_cold 8          0.5       808.0       1.70 V     0            1203         1740.9    0.0000
+ss_cold 8          1         1056.9      1.70 V     0            1448         1980.9    0.0000
+ss_cold 8          1.5       1293.4      1.70 V     0            1690         2220.9    0.0002
+ss_cold 10         0.5       708.5       1.70 V     0            1042         1640.9    0.0000
+ss_cold 10         1         949.9       1.70 V     0            1286         1880.9    0.0001
+ss_cold 10         1.5       1155.5      1.70 V     0            1511         2080.9    0.0012
+ss_cold 12         0.5       644.0       1.70 V     0            935          1580.9    0.0000
+ss_cold 12         1         872.2       1.70 V     0            1176         1800.9    0.0005
+ss_cold 12         1.5       1056.8      1.70 V     0            1392         1980.9    0.0027
+ff_hot  8          0.5       588.0       1.95 V     0            735          1520.5    0.0001
+ff_hot  8          1         827.6       1.95 V     0            947          1760.5    0.0002
+ff_hot  8          1.5       1044.3      1.95 V     0            1138         1980.4    0.0047
+ff_hot  10         0.5       526.8       1.95 V     0            656          1460.4    0.0001
+ff_hot  10         1         737.2       1.95 V     0            856          1660.5    0.0021
+ff_hot  10         1.5       914.4       1.95 V     0            1027         1840.4    0.0117
+ff_hot  12         0.5       483.8       1.95 V     0            603          1420.4    0.0001
+ff_hot  12         1         673.1       1.95 V     0            788          1600.4    0.0044
+ff_hot  12         1.5       827.6       1.95 V     0            945          1760.4    0.0192
 ======= ========== ========= =========== ========== ============ ============ ========= =========
 
-The READY error stays at 0.0213 % or less. Three runs with the 1.5 us
+The READY error stays at 0.0192 % or less. Three runs with the 1.5 us
 ramp missed the 2000 ns of wake_time, as signoff printed them: 2080.6 ns at
 tt and 2220.9 ns at ss_cold with the ramp to 8 uA, and 2080.9 ns at ss_cold
 with the ramp to 10 uA (design note 1.45). The wake_time rows of CI take a
