@@ -218,3 +218,12 @@ follow the latest return of BIASOK. A clock shaped by a hyperbolic tangent,
 without breakpoints, cut the 10 us ramp with IBIAS missing by 13 % at tt
 but made pd_biasok 3 % slower (single runs outside CI, side by side with
 the pulse source), and was not kept.
+
+R13, the clean-clone ``.ci/run`` of commit 43e0336 (R12's circuits and
+benches, with the records of ``make ibias``, ``make crossings``, ``make
+plots`` and ``make frames`` retaken and documents changed), passed in
+16.4 min wall and 86.1 min of CPU (84.6 min user and 1.6 min system), with
+no other job on the machine. Its bench shares were not taken. The same
+benches took 99.96 min in R12, and nearly the same 123.3 min in R11, so
+the CPU of one tree moves by up to a quarter between runs on this machine,
+and the aim of 100 min holds with a margin only on the faster of them.

@@ -168,7 +168,7 @@ after the release. The diagram below shows one wake-up with the pad at
 
 ::
 
-                 0       ~310 ns      ~500 ns                ~1.24 us
+                 0       ~330 ns      ~520 ns                ~1.26 us
                  :          :            :                       :
      PD      ‾‾‾‾\__________:____________:_______________________:_____/‾‾‾
      BIASOK  ____:__________/‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾:‾‾‾‾‾\___
@@ -177,7 +177,7 @@ after the release. The diagram below shows one wake-up with the pad at
      OUT     0 V :  slews to 1.4 V and settles on the filtered bias :  to 0 V
                  :          : 2 + 8 CLK  :   37 CLK              :
 
-The times below come from the ``wake`` bench of run R9 (section 5), on the
+The times below come from the ``wake`` bench of run R13 (section 5), on the
 whole circuit (drawn core extracted, the other blocks and the sequencer's
 kit cells as schematic), with IBIAS at 10 uA. Each time counts from the PD
 release.
@@ -191,21 +191,21 @@ release.
      - ss_cold
      - ff_hot
    * - BIASOK rises
-     - 314.4 ns
-     - 420.7 ns
-     - 223.4 ns
+     - 326.2 ns
+     - 432.3 ns
+     - 237.3 ns
    * - FASTCHG falls
-     - 500.5 ns
+     - 520.5 ns
      - 620.8 ns
      - 420.4 ns
    * - OUT enters 0.1 % of its final value for good
-     - 512.5 ns
-     - 765.1 ns
-     - 367.0 ns
+     - 508.2 ns
+     - 766.2 ns
+     - 367.8 ns
    * - READY rises (wake_time, at most 2000 ns)
-     - 1240.6 ns
+     - 1260.6 ns
      - 1360.9 ns
-     - 1160.5 ns
+     - 1160.4 ns
    * - OUT error when READY rises (at most 0.1 %)
      - 0.0000 %
      - 0.0000 %
@@ -215,13 +215,13 @@ release.
      - 47
      - 47
    * - Supply current while counting, IBIAS counted
-     - 152.8 uA
-     - 134.5 uA
-     - 177.4 uA
+     - 152.6 uA
+     - 134.4 uA
+     - 177.0 uA
    * - Supply current while tracking, IBIAS counted
-     - 143.6 uA
-     - 126.2 uA
-     - 165.0 uA
+     - 143.4 uA
+     - 126.1 uA
+     - 164.8 uA
    * - IBIAS while powered down
      - 2 pA
      - 2 pA
@@ -234,7 +234,7 @@ the trip READY never rises. The table below gives the wake-up at the ends
 of the IBIAS range, with a reference that ramps from 0 to 10 uA over 2 us
 from the release, and with IBIAS held 3 % above the trip (``wake`` and
 ``wake_trip`` benches), and the trip itself over 30 mismatch samples
-(``biasok_current`` bench), all from run R12.
+(``biasok_current`` bench), all from run R13.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ corners, and the row at each of those corners bounds it over mismatch. It
 moves further at the crossings, where the resistors sit the other way, so
 the rows that bind it run in a configuration of their own
 (signoff/crossing_rows.toml) at the crossings of the table below, from run
-R12 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
+R13 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
 every sample at ss, 1.7 V, 0 C with low resistors, and the lowest sample at
 ff, 1.95 V, 85 C with high resistors lies 0.76 uA above the 2 uA at which
 the count still covers the settling there. 3.5 uA is that current at
@@ -369,40 +369,24 @@ tables as follows.
 
    * - Run
      - Command and tree
-   * - R3
-     - ``signoff run signoff/gulpadbuffer.toml`` on commit a7c5300
-       (2026-12-23), which runs every row at every corner and then plants
-       the faults. The flow rows read the reports of ``make flow`` on the
-       same tree. The rows ``pd_runt`` and ``pd_pulse_out`` missed there
-       because their benches still started the pulses before the later
-       READY of the new BIASOK trip.
-   * - R3b
-     - ``signoff sim signoff/gulpadbuffer.toml runt pd_pulse`` at the three
-       corners on commit 226ac7c, whose benches start the pulses at 1.9 us
-       (design note 1.39), for those two rows.
-   * - R6
-     - ``.ci/run`` on a clean clone of commit ed238c6 (2026-12-24), with
-       the latch in pd_buf that makes every reset of the sequencer whole
-       (design notes 1.47 to 1.50) and the benches shortened for the time
-       of CI (design note 1.51), for the powered-down current and the rows
-       whose benches changed: start-up, frame, runt and pd_pulse. The
-       frame errors, the start-up figures and the BIASOK supply read as in
-       R3 to the digits given here.
+   * - R13
+     - ``.ci/run`` on a clean clone of commit 43e0336 (2026-12-24), which
+       builds everything from source and runs ``signoff run`` on every
+       configuration, with the BIASOK reset on PD_SEQ, the class-AB switch
+       that opens in power-down and the BIASOK trip of design notes 1.53
+       to 1.55. Its circuits and benches are those of R12, the clean-clone
+       run of commit e60d7b9, and every figure of R12 that these sections
+       gave read the same in R13.
    * - R9
-     - ``.ci/run`` on a clean clone of commit 29eac25 (2026-12-24), with
-       the sequencer clock stopped in reset and after READY (design note
-       1.52), for the supply currents, the sequencer's logic and flow
-       rows and the wake-up times of section 4. Every other row of the
-       table below reads as in R3 or R6 to the digits given here.
-   * - R12
-     - ``.ci/run`` on a clean clone of commit e60d7b9 (2026-12-24), with
-       the BIASOK reset on PD_SEQ, the class-AB switch that opens in
-       power-down and the new BIASOK trip (design notes 1.53 to 1.55), for
-       the tables of section 4, the powered-down currents, the rows of
-       signoff/crossing_rows.toml and the mismatch rows of BIASOK. The
-       other rows of the table below read within 0.6 ns, 0.2 deg or
-       0.2 uA of R3, R6 and R9 at their worst corners, and those runs
-       are named where they are given.
+     - ``.ci/run`` on a clean clone of commit 29eac25 (2026-12-24), for the
+       figures of the sequencer's logic and flow in section 8 that are not
+       rows (the fast setup slack and the slow hold slack, the cell
+       counts). The sequencer has not changed since, and its rows read the
+       same in R13.
+   * - R6
+     - ``.ci/run`` on a clean clone of commit ed238c6 (2026-12-24), quoted
+       only for the powered-down current with CLK running before the clock
+       stop of design note 1.52.
    * - R2
      - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
        configurations of the drawn cells and signoff/leak_sf.toml. The
@@ -432,133 +416,130 @@ its worst figure over the corners and where it was taken.
      - 0.553 nA
      - ff_hot
      - extracted core
-     - R3
+     - R13
    * - Pad capacitance, 0.6 to 1.2 V
      - at most 500 fF
      - 171.7 fF
      - ss_cold
      - extracted core
-     - R3
+     - R13
    * - Clamp gate rise, 0 to VDD step, 1 ns edge
      - at most 300 mV
      - 188.0 mV
      - ff_hot
      - extracted core
-     - R3
+     - R13
    * - Settling to 0.1 %, 0.4 to 1.4 V into 5 pF
      - at most 1000 ns
-     - 448.3 ns
+     - 448.9 ns
      - ss_cold
      - extracted core
-     - R3
+     - R13
    * - Phase margin into 5 pF, input 0 V to VDD
      - at least 55 deg
-     - 73.6 deg at 0.375 V
+     - 73.4 deg at 0.375 V
      - ff_hot
      - extracted pairs
-     - R3
+     - R13
    * - Output error after every supply ramp
      - at most 10 mV
      - 0.43 mV
      - ff_hot
      - extracted core
-     - R3
+     - R13
    * - Wake-up, PD release to READY
      - at most 2000 ns
      - 1360.9 ns
      - ss_cold
      - extracted core
-     - R3
+     - R13
    * - Output error when READY rises
      - at most 0.1 %
      - 0.0001 %
      - ff_hot
      - extracted core
-     - R3
+     - R13
    * - Active supply current, typical, IBIAS counted
      - at most 250 uA
-     - 152.8 uA
+     - 152.6 uA
      - tt
      - extracted core
-     - R9
+     - R13
    * - Whole circuit through a frame, typical
      - at most 5 mV
      - 0.34 mV
      - tt
      - extracted core
-     - R3
+     - R13
    * - Whole circuit through a frame, every corner
      - at most 5 mV
-     - 1.34 mV
+     - 1.33 mV
      - ff_hot
      - extracted core
-     - R3
+     - R13
    * - Model 0.1 % settling against the transistors
      - at most 20 %
      - 13.5 % (rising step)
      - ss_cold
      - model against extracted core
-     - R3
+     - R13
    * - Sequencer testbench, failed checks
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R9
+     - R13
    * - Outputs unknown after reset
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R9
+     - R13
    * - Setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 13.42 ns
      - slow
      - routed sequencer
-     - R9
+     - R13
    * - Hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.161 ns
      - fast
      - routed sequencer
-     - R9
+     - R13
    * - Routing violations
      - 0
      - 0
      - none
      - routed sequencer
-     - R9
+     - R13
    * - Peak clamp channel current, 100 V through 1.5 kohm (stretch)
      - at least 40 mA
      - 0.94 mA, missed
      - ss_cold
      - extracted core
-     - R3
+     - R13
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
      - 60.5 nA
      - ff_hot
      - extracted core
-     - R12
+     - R13
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
 CLK running during power-down the supply current is 62.0 nA at ff_hot
 (``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit,
-R12), because CLK reaches only the input of the sequencer's clock stop. It
+R13), because CLK reaches only the input of the sequencer's clock stop. It
 was 3505.6 nA in R6, when the synchroniser and a latch clock gate took
 every edge. The powered-down current is highest at fs, 1.95 V, 85 C, with
-192.1 nA (row ``pd_current_fs`` of signoff/crossing_rows.toml, R12), where
+192.1 nA (row ``pd_current_fs`` of signoff/crossing_rows.toml, R13), where
 the LVT PMOS tail and mirror units of the bias block leak with their gates
 held at VDD (design note 1.54).
 
-The project holds the design to the rows below as well. Those of
-signoff/gulpadbuffer.toml come from R3, except the start-up rows,
-``pd_runt`` and ``pd_pulse_out``, which come from R6 on their present
-benches, and the five in configurations of their own from R2. The rows of
-the IBIAS range and the BIASOK trip are in section 4.
+The project holds the design to the rows below as well, all from run R13.
+The rows of the IBIAS range and the BIASOK trip are in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -571,27 +552,27 @@ the IBIAS range and the BIASOK trip are in section 4.
      - Source
    * - PMOS clamp gate dip, VDD to 0 step
      - at most 300 mV
-     - 154.7 mV
+     - 154.6 mV
      - ff_hot
      - extracted core
    * - Settling to 0.1 %, 1.4 to 0.4 V into 5 pF
      - at most 1000 ns
-     - 313.7 ns
+     - 313.3 ns
      - ss_cold
      - extracted core
    * - Settling to 0.1 %, 0.1 V to VDD minus 0.1 V into 5 pF
      - at most 1000 ns
-     - 575.5 ns
+     - 576.3 ns
      - ss_cold
      - extracted core
    * - Settling to 0.1 %, VDD minus 0.1 V to 0.1 V into 5 pF
      - at most 1000 ns
-     - 451.1 ns
+     - 450.7 ns
      - ss_cold
      - extracted core
    * - Rising slew rate, 20 to 80 % of the full-range step
      - at least 4 V/us
-     - 4.67 V/us
+     - 4.66 V/us
      - ss_cold
      - extracted core
    * - Falling slew rate, 20 to 80 % of the full-range step
@@ -628,7 +609,7 @@ the IBIAS range and the BIASOK trip are in section 4.
      - extracted core
    * - Highest READY with IBIAS missing (``startup_nobias`` bench)
      - at most 0.2 V
-     - 0.052 V
+     - 0.041 V
      - ss_cold
      - extracted core
    * - PD runts and 0.2 to 3 ns pulses that move OUT by more than 0.1 %
@@ -655,12 +636,12 @@ the IBIAS range and the BIASOK trip are in section 4.
      - extracted pairs
    * - Bandwidth, PMOS pair alone
      - 4 to 6 MHz
-     - 5.22 MHz
+     - 5.23 MHz
      - tt
      - extracted pairs
    * - Bandwidth, both pairs
      - at most 12 MHz
-     - 10.79 MHz
+     - 10.80 MHz
      - tt
      - extracted pairs
    * - Model pad current at 85 C against the transistors, 0.1 V, 0.9 V and
@@ -707,8 +688,9 @@ whole pad capacitance stays at 172 fF against 500 fF.
 6.1 Mismatch
 ------------
 
-The mismatch rows use 30 fixed-seed samples each, from run R12. The offset is untrimmed and is given at five input levels at tt,
-as the mean and the mean plus and minus 3 sigma.
+The mismatch rows use 30 fixed-seed samples each, from run R13. The offset
+is untrimmed and is given at five input levels at tt, as the mean and the
+mean plus and minus 3 sigma.
 
 .. list-table::
    :header-rows: 1

@@ -772,7 +772,8 @@ pad level, the frame, runt, pd_pulse and stability benches are shorter,
 and the sequencer clock stops in reset and after READY (note 1.52). No
 circuit, row, corner or sample was dropped. With the pd_biasok bench and
 signoff/crossing_rows.toml the clean-clone run took 99.96 min of CPU (R12),
-at the aim, and 123.3 min on a slower machine (R11). The runs, the cuts
+at the aim, 123.3 min on a slower machine (R11) and 86.1 min on the same
+benches in R13. The runs, the cuts
 with their figures before and after, and the CPU of each bench are kept in
 doc/ci_time.rst.
 

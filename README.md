@@ -48,15 +48,15 @@ plots of the main curves, are in the datasheet, [doc/datasheet.rst](doc/datashee
 The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
-The figures come from R12, the clean-clone `.ci/run` of commit e60d7b9
+The figures come from R13, the clean-clone `.ci/run` of commit 43e0336
 (2026-12-24), with the BIASOK reset on PD_SEQ, the class-AB switch that
-opens in power-down and the present BIASOK trip. In that run the drawn
-core cells (clamp_n, clamp_p, pair_n, pair_p) were simulated
-as extracted by Magic and every other block as its schematic. IBIAS comes from VDD
-through a PMOS mirror of kit devices in the whole-circuit benches, so the
-supply currents count it. Every row holds with IBIAS from 8 to 12 uA, and
-READY stays valid outside that range (datasheet, section 4). The pending
-list (signoff/pending) says why each open row is open.
+opens in power-down and the present BIASOK trip. In that run the drawn core
+cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted by
+Magic and every other block as its schematic. IBIAS comes from VDD through
+a PMOS mirror of kit devices in the whole-circuit benches, so the supply
+currents count it. Every row holds with IBIAS from 8 to 12 uA, and READY
+stays valid outside that range (datasheet, section 4). The pending list
+(signoff/pending) says why each open row is open.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |-----|-------|-------|--------|--------|--------|
@@ -68,7 +68,7 @@ list (signoff/pending) says why each open row is open.
 | startup | at most 10 mV | 0.43 mV | ff_hot | met | extracted core |
 | wake_time | at most 2000 ns | 1360.9 ns | ss_cold | met | extracted core |
 | wake_ready_error | at most 0.1 % | 0.0001 % | ff_hot | met | extracted core |
-| idd_active (IBIAS counted) | at most 250 uA | 152.7 uA | tt | met | extracted core |
+| idd_active (IBIAS counted) | at most 250 uA | 152.6 uA | tt | met | extracted core |
 | frame_typical | at most 5 mV | 0.34 mV | tt | met | extracted core |
 | frame_corners | at most 5 mV | 1.33 mV | ff_hot | met | extracted core |
 | model_agreement | at most 20 % | 13.5 % | ss_cold | met | model against extracted core |
@@ -133,14 +133,14 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On a clean clone of commit e60d7b9 (run R12, 2026-12-24), `.ci/run`
-passed in 17.1 min wall and 99.96 min of CPU (user plus system, from `time`)
-on 8 cores, with every configuration at SIGNOFF PASS but pair_p, OPEN on
-its listed row. That is within the aim of 20 min wall and 100 min of CPU,
-with no margin. R11, on commit 65fa116 with nearly the same benches, took
-20.9 and 123.3 min (and failed on two bench slips mended in e60d7b9), and
-its unchanged benches took 1.17 to 1.31 times as long as in R12, so the
-machine's speed moves the figure by that much. The pd_biasok bench and its
+On a clean clone of commit 43e0336 (run R13, 2026-12-24), `.ci/run`
+passed in 16.4 min wall and 86.1 min of CPU (84.6 user plus 1.6 system,
+from `time`) on 8 cores, with every configuration at SIGNOFF PASS but
+pair_p, OPEN on its listed row. That is within the aim of 20 min wall and
+100 min of CPU. R12, on commit e60d7b9 with the same circuits and benches,
+took 17.1 and 99.96 min, and R11, on commit 65fa116, 20.9 and 123.3 min,
+so the machine's speed moves the figure by up to a quarter and the margin
+to 100 min is not assured on a slow machine. The pd_biasok bench and its
 fault add some 9 min of CPU and signoff/crossing_rows.toml some 8 min
 (doc/ci_time.rst). Most of the time goes to the wake, runt, start-up,
 frame and PD pulse benches, because each counted CLK edge costs a second
