@@ -387,12 +387,6 @@ tables as follows.
      - ``.ci/run`` on a clean clone of commit ed238c6 (2026-12-24), quoted
        only for the powered-down current with CLK running before the clock
        stop of design note 1.52.
-   * - R2
-     - ``.ci/run`` on a clean clone of commit e502987 (2026-12-23), for the
-       configurations of the drawn cells and signoff/leak_sf.toml. The
-       clamps and pairs have not changed since. The pair_p configuration
-       ran again on commit 28084f3 for its record files, with the same
-       figure.
 
 In every run the drawn core cells (clamp_n, clamp_p, pair_n, pair_p) were
 simulated as extracted by Magic, with capacitance only, and bias, biasok,
@@ -999,7 +993,7 @@ BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
 reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
 BIASOK from power-up and counts the outputs at X or Z after reset. Both run
 in Icarus through scripts/logic_bench.py, which is the ``logic`` bench. The
-figures below come from run R9 (section 5).
+figures below come from run R13 (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1062,7 +1056,7 @@ The clamps and the input pairs are drawn by layout/clamps.py and
 layout/pairs.py into build/layout. Each passes KLayout and Magic DRC, netgen
 LVS and Magic's capacitance extraction in a sign-off configuration of its
 own (signoff/clamp_n.toml and the others). The areas below were reported by
-run R2.
+run R13.
 
 .. list-table::
    :header-rows: 1
