@@ -428,7 +428,7 @@ current trip on the nominal sample (biasok_current bench, IBIAS ramped until
 BIASOK rises) and the time from the PD release to BIASOK in the wake bench
 at 10 and 8 uA. The powered-down current is 56.1 nA at ff_1v70_85, 60.5 nA
 at ff_1v95_85_rchigh and 192.1 nA at fs_1v95_85, the three crossings with
-fast NMOS at 85 C, and 3 nA or less at every other crossing. The trip spans
+fast PMOS at 85 C, and 3 nA or less at every other crossing. The trip spans
 3.09 uA at ff_1v95_85_rchigh to 6.44 uA at ss_1v70_0_rclow. Both ends over
 30 mismatch samples are rows of signoff/crossing_rows.toml (design note
 1.55).

@@ -331,8 +331,8 @@ ss_cold (design note 1.39). On the nominal sample the trip spans 3.09 to
      - both of the above
    * - OUT error at READY, 2 us reference ramp to 12 uA
      - at most 0.1 %
-     - 0.0763 %
-     - fs, 1.95 V, 85 C
+     - 0.0788 % and 0.0763 %
+     - ff, 1.95 V, 85 C, high R and fs, 1.95 V, 85 C
    * - Powered-down supply current, CLK low
      - at most 200 nA
      - 192.1 nA

@@ -1045,3 +1045,11 @@ against the 3.5 uA of ``biasok_trip_floor``, and wider copies (10/2) added
 four times the gate load to the PMOS line and slowed the wake-up near the
 trip, so neither was kept. The model's trip parameter ``ibiasok`` follows
 the tt figure, now 4.53 uA.
+
+The READY error with the 2 us reference ramp to 12 uA was first held at
+fs, 1.95 V, 85 C, where it read 0.0763 %. The crossings record of commit
+942d894 (ramp to 10 uA) put ff_1v95_85_rchigh above fs_1v95_85, and the
+ramp to 12 uA then read 0.0788 % there against 0.0763 % at fs (``signoff
+sim signoff/crossing_rows.toml wake`` at both, ``--at ibias=12u --at
+iramp=2u``, schematic with the drawn core extracted). The row
+``wake_ready_error_ramp_crossing`` therefore runs at both crossings.

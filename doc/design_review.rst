@@ -338,4 +338,4 @@ found is listed below with its fix and the bench or row that covers it.
        ``biasok_trip_rclow``, ``biasok_trip_rclow_mean``,
        ``biasok_trip_rclow_sigma`` and ``biasok_trip_rchigh``; ``wake`` at
        8 uA and ``wake_trip`` at both crossings; the 2 us ramp to 12 uA at
-       fs_1v95_85
+       fs_1v95_85 and ff_1v95_85_rchigh

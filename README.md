@@ -89,16 +89,18 @@ worst crossing (design note 1.54). With CLK running in power-down the
 current is 62.0 nA at ff_hot, because one gate stops the sequencer clock
 in reset and after READY (design note 1.52).
 
-Every binding row keeps at least 10 % margin at its worst corner. The
-tightest are the model's agreement (13.5 % against 20 %), the phase margin
-(73.4 deg against 55 deg) and the gate rise (188 mV against 300 mV). The
-rows of the project's own, the mismatch rows and the crossings are in the
-datasheet, sections 4 to 6. The rows that bind off the sign-off corners
-(the BIASOK trip, the wake-up at 8 uA and at the trip, the READY error
-with a 2 us reference ramp to 12 uA and the powered-down current at fs,
-1.95 V, 85 C) run in signoff/crossing_rows.toml. Of those, the pair_p input capacitance (84.1 fF
-against its 20 fF share of the pad budget) is out of reach after three
-recorded attempts and stays open.
+Every row of the specification keeps at least 10 % margin at its worst
+sign-off corner. The tightest are the model's agreement (13.5 % against 20
+%), the phase margin (73.4 deg against 55 deg) and the gate rise (188 mV
+against 300 mV). The rows of the project's own, the mismatch rows and the
+crossings are in the datasheet, sections 4 to 6. The rows that bind off the
+sign-off corners (the BIASOK trip, the wake-up at 8 uA and at the trip, the
+READY error with a 2 us reference ramp to 12 uA at ff, 1.95 V, 85 C with
+high resistors and at fs, 1.95 V, 85 C, and the powered-down current at fs,
+1.95 V, 85 C) run in signoff/crossing_rows.toml, where the powered-down
+current keeps only 4 % (192.1 nA against 200 nA, design note 1.54). The
+pair_p input capacitance (84.1 fF against its 20 fF share of the pad budget)
+is out of reach after three recorded attempts and stays open.
 
 Six planted faults are caught in CI, each a patch in tests/faults applied
 to a copy of the project:
