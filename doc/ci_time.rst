@@ -227,3 +227,9 @@ no other job on the machine. Its bench shares were not taken. The same
 benches took 99.96 min in R12, and nearly the same 123.3 min in R11, so
 the CPU of one tree moves by up to a quarter between runs on this machine,
 and the aim of 100 min holds with a margin only on the faster of them.
+
+R14, the clean-clone ``.ci/run`` of commit 553c25b, which adds one wake
+run with the 2 us ramp to 12 uA at ff_1v95_85_rchigh to
+signoff/crossing_rows.toml (about 1 min of CPU outside CI), passed in
+14.6 min wall and 89.9 min of CPU (88.3 min user and 1.6 min system), with
+no other job on the machine. Its bench shares were not taken.

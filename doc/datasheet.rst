@@ -177,7 +177,7 @@ after the release. The diagram below shows one wake-up with the pad at
      OUT     0 V :  slews to 1.4 V and settles on the filtered bias :  to 0 V
                  :          : 2 + 8 CLK  :   37 CLK              :
 
-The times below come from the ``wake`` bench of run R13 (section 5), on the
+The times below come from the ``wake`` bench of run R14 (section 5), on the
 whole circuit (drawn core extracted, the other blocks and the sequencer's
 kit cells as schematic), with IBIAS at 10 uA. Each time counts from the PD
 release.
@@ -234,7 +234,7 @@ the trip READY never rises. The table below gives the wake-up at the ends
 of the IBIAS range, with a reference that ramps from 0 to 10 uA over 2 us
 from the release, and with IBIAS held 3 % above the trip (``wake`` and
 ``wake_trip`` benches), and the trip itself over 30 mismatch samples
-(``biasok_current`` bench), all from run R13.
+(``biasok_current`` bench), all from run R14.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ corners, and the row at each of those corners bounds it over mismatch. It
 moves further at the crossings, where the resistors sit the other way, so
 the rows that bind it run in a configuration of their own
 (signoff/crossing_rows.toml) at the crossings of the table below, from run
-R13 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
+R14 (design note 1.55). The 8 uA floor of the range lies 1.15 uA above
 every sample at ss, 1.7 V, 0 C with low resistors, and the lowest sample at
 ff, 1.95 V, 85 C with high resistors lies 0.76 uA above the 2 uA at which
 the count still covers the settling there. 3.5 uA is that current at
@@ -369,20 +369,21 @@ tables as follows.
 
    * - Run
      - Command and tree
-   * - R13
-     - ``.ci/run`` on a clean clone of commit 43e0336 (2026-12-24), which
+   * - R14
+     - ``.ci/run`` on a clean clone of commit 553c25b (2026-12-24), which
        builds everything from source and runs ``signoff run`` on every
        configuration, with the BIASOK reset on PD_SEQ, the class-AB switch
        that opens in power-down and the BIASOK trip of design notes 1.53
-       to 1.55. Its circuits and benches are those of R12, the clean-clone
-       run of commit e60d7b9, and every figure of R12 that these sections
-       gave read the same in R13.
+       to 1.55. Its circuits and benches are those of R12 (commit e60d7b9)
+       and R13 (commit 43e0336), with the READY error of the 2 us ramp to
+       12 uA held at ff_1v95_85_rchigh as well, and every figure of those
+       runs that these sections gave read the same in R14.
    * - R9
      - ``.ci/run`` on a clean clone of commit 29eac25 (2026-12-24), for the
        figures of the sequencer's logic and flow in section 8 that are not
        rows (the fast setup slack and the slow hold slack, the cell
        counts). The sequencer has not changed since, and its rows read the
-       same in R13.
+       same in R14.
    * - R6
      - ``.ci/run`` on a clean clone of commit ed238c6 (2026-12-24), quoted
        only for the powered-down current with CLK running before the clock
@@ -410,129 +411,129 @@ its worst figure over the corners and where it was taken.
      - 0.553 nA
      - ff_hot
      - extracted core
-     - R13
+     - R14
    * - Pad capacitance, 0.6 to 1.2 V
      - at most 500 fF
      - 171.7 fF
      - ss_cold
      - extracted core
-     - R13
+     - R14
    * - Clamp gate rise, 0 to VDD step, 1 ns edge
      - at most 300 mV
      - 188.0 mV
      - ff_hot
      - extracted core
-     - R13
+     - R14
    * - Settling to 0.1 %, 0.4 to 1.4 V into 5 pF
      - at most 1000 ns
      - 448.9 ns
      - ss_cold
      - extracted core
-     - R13
+     - R14
    * - Phase margin into 5 pF, input 0 V to VDD
      - at least 55 deg
      - 73.4 deg at 0.375 V
      - ff_hot
      - extracted pairs
-     - R13
+     - R14
    * - Output error after every supply ramp
      - at most 10 mV
      - 0.43 mV
      - ff_hot
      - extracted core
-     - R13
+     - R14
    * - Wake-up, PD release to READY
      - at most 2000 ns
      - 1360.9 ns
      - ss_cold
      - extracted core
-     - R13
+     - R14
    * - Output error when READY rises
      - at most 0.1 %
      - 0.0001 %
      - ff_hot
      - extracted core
-     - R13
+     - R14
    * - Active supply current, typical, IBIAS counted
      - at most 250 uA
      - 152.6 uA
      - tt
      - extracted core
-     - R13
+     - R14
    * - Whole circuit through a frame, typical
      - at most 5 mV
      - 0.34 mV
      - tt
      - extracted core
-     - R13
+     - R14
    * - Whole circuit through a frame, every corner
      - at most 5 mV
      - 1.33 mV
      - ff_hot
      - extracted core
-     - R13
+     - R14
    * - Model 0.1 % settling against the transistors
      - at most 20 %
      - 13.5 % (rising step)
      - ss_cold
      - model against extracted core
-     - R13
+     - R14
    * - Sequencer testbench, failed checks
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R13
+     - R14
    * - Outputs unknown after reset
      - 0
      - 0
      - none
      - RTL and kit-cell netlist, Icarus
-     - R13
+     - R14
    * - Setup slack, slow and fast, 5 % derate
      - at least 0 ns
      - 13.42 ns
      - slow
      - routed sequencer
-     - R13
+     - R14
    * - Hold slack, slow and fast, 5 % derate
      - at least 0 ns
      - 0.161 ns
      - fast
      - routed sequencer
-     - R13
+     - R14
    * - Routing violations
      - 0
      - 0
      - none
      - routed sequencer
-     - R13
+     - R14
    * - Peak clamp channel current, 100 V through 1.5 kohm (stretch)
      - at least 40 mA
      - 0.94 mA, missed
      - ss_cold
      - extracted core
-     - R13
+     - R14
    * - Powered-down supply current, 85 C, CLK low, IBIAS counted (stretch)
      - at most 200 nA
      - 60.5 nA
      - ff_hot
      - extracted core
-     - R13
+     - R14
 
 The esd stretch row is missed because, with the supply at 0 V, the drain
 diode of clamp_p carries the zap into VDD (65 mA of diode current against
 about 1 mA in the channels). The later SCR clamp study addresses it. With
 CLK running during power-down the supply current is 62.0 nA at ff_hot
 (``pdcurrent_clk`` bench, stretch row ``pd_current_clock`` without a limit,
-R13), because CLK reaches only the input of the sequencer's clock stop. It
+R14), because CLK reaches only the input of the sequencer's clock stop. It
 was 3505.6 nA in R6, when the synchroniser and a latch clock gate took
 every edge. The powered-down current is highest at fs, 1.95 V, 85 C, with
-192.1 nA (row ``pd_current_fs`` of signoff/crossing_rows.toml, R13), where
+192.1 nA (row ``pd_current_fs`` of signoff/crossing_rows.toml, R14), where
 the LVT PMOS tail and mirror units of the bias block leak with their gates
 held at VDD (design note 1.54).
 
-The project holds the design to the rows below as well, all from run R13.
+The project holds the design to the rows below as well, all from run R14.
 The rows of the IBIAS range and the BIASOK trip are in section 4.
 
 .. list-table::
@@ -682,7 +683,7 @@ whole pad capacitance stays at 172 fF against 500 fF.
 6.1 Mismatch
 ------------
 
-The mismatch rows use 30 fixed-seed samples each, from run R13. The offset
+The mismatch rows use 30 fixed-seed samples each, from run R14. The offset
 is untrimmed and is given at five input levels at tt, as the mean and the
 mean plus and minus 3 sigma.
 
@@ -993,7 +994,7 @@ BIASOK low. The randomised cases use five fixed seeds of 40 cases each. The
 reset test (bench/wake_seq_reset_tb.sv) drives every pattern of CLK, PD and
 BIASOK from power-up and counts the outputs at X or Z after reset. Both run
 in Icarus through scripts/logic_bench.py, which is the ``logic`` bench. The
-figures below come from run R13 (section 5).
+figures below come from run R14 (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1056,7 +1057,7 @@ The clamps and the input pairs are drawn by layout/clamps.py and
 layout/pairs.py into build/layout. Each passes KLayout and Magic DRC, netgen
 LVS and Magic's capacitance extraction in a sign-off configuration of its
 own (signoff/clamp_n.toml and the others). The areas below were reported by
-run R13.
+run R14.
 
 .. list-table::
    :header-rows: 1

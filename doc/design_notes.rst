@@ -764,18 +764,17 @@ aimed at.
 ``.ci/run`` took up to 23.3 min of wall time and 139 min of CPU on 8 cores,
 against 20 and 100. Every CLK edge that reaches the sequencer's flops costs
 some 20 time steps over the whole netlist at ``reltol=1e-4``, so the
-whole-circuit benches cost in proportion to the counted edges, and the
-model bench's DC sweeps searched every point's operating point afresh
-under signoff's ``ngbehavior=hsa``. The start-up ramps now have a deck
-each, the model bench sweeps gpb_core on a coarse grid that holds every
-pad level, the frame, runt, pd_pulse and stability benches are shorter,
-and the sequencer clock stops in reset and after READY (note 1.52). No
-circuit, row, corner or sample was dropped. With the pd_biasok bench and
-signoff/crossing_rows.toml the clean-clone run took 99.96 min of CPU (R12),
-at the aim, 123.3 min on a slower machine (R11) and 86.1 min on the same
-benches in R13. The runs, the cuts
-with their figures before and after, and the CPU of each bench are kept in
-doc/ci_time.rst.
+whole-circuit benches cost in proportion to the counted edges, and the model
+bench's DC sweeps searched every point's operating point afresh under
+signoff's ``ngbehavior=hsa``. The start-up ramps now have a deck each, the
+model bench sweeps gpb_core on a coarse grid that holds every pad level, the
+frame, runt, pd_pulse and stability benches are shorter, and the sequencer
+clock stops in reset and after READY (note 1.52). No circuit, row, corner or
+sample was dropped. With the pd_biasok bench and signoff/crossing_rows.toml
+the clean-clone run took 99.96 min of CPU (R12), at the aim, 123.3 min on a
+slower machine (R11), 86.1 min on the same benches in R13 and 89.9 min with
+one wake run more in R14. The runs, the cuts with their figures before and
+after, and the CPU of each bench are kept in doc/ci_time.rst.
 
 1.52 Sequencer clock in power-down and while tracking
 -----------------------------------------------------

@@ -48,7 +48,7 @@ plots of the main curves, are in the datasheet, [doc/datasheet.rst](doc/datashee
 The short table below gives every row of the specification with its worst
 figure over the corners tt, ss_cold and ff_hot.
 
-The figures come from R13, the clean-clone `.ci/run` of commit 43e0336
+The figures come from R14, the clean-clone `.ci/run` of commit 553c25b
 (2026-12-24), with the BIASOK reset on PD_SEQ, the class-AB switch that
 opens in power-down and the present BIASOK trip. In that run the drawn core
 cells (clamp_n, clamp_p, pair_n, pair_p) were simulated as extracted by
@@ -135,18 +135,19 @@ the pytest tests and then `signoff run` on every configuration in signoff/.
 bash .ci/run
 ```
 
-On a clean clone of commit 43e0336 (run R13, 2026-12-24), `.ci/run`
-passed in 16.4 min wall and 86.1 min of CPU (84.6 user plus 1.6 system,
-from `time`) on 8 cores, with every configuration at SIGNOFF PASS but
-pair_p, OPEN on its listed row. That is within the aim of 20 min wall and
-100 min of CPU. R12, on commit e60d7b9 with the same circuits and benches,
-took 17.1 and 99.96 min, and R11, on commit 65fa116, 20.9 and 123.3 min,
-so the machine's speed moves the figure by up to a quarter and the margin
-to 100 min is not assured on a slow machine. The pd_biasok bench and its
-fault add some 9 min of CPU and signoff/crossing_rows.toml some 8 min
-(doc/ci_time.rst). Most of the time goes to the wake, runt, start-up,
-frame and PD pulse benches, because each counted CLK edge costs a second
-or more of CPU on the sequencer's kit cells.
+On a clean clone of commit 553c25b placed beside the project (run R14,
+2026-12-24), `.ci/run` passed in 14.6 min wall and 89.9 min of CPU (88.3
+user plus 1.6 system, from `time`) on 8 cores, with the lock check passed
+and every configuration at SIGNOFF PASS but pair_p, OPEN on its listed row.
+That is within the aim of 20 min wall and 100 min of CPU. R13, on commit
+43e0336 with one wake run fewer, took 16.4 and 86.1 min, R12, on commit
+e60d7b9, 17.1 and 99.96 min, and R11, on commit 65fa116, 20.9 and
+123.3 min, so the machine's speed moves the figure by up to a quarter and
+the margin to 100 min is not assured on a slow machine. The pd_biasok bench
+and its fault add some 9 min of CPU and signoff/crossing_rows.toml some
+8 min (doc/ci_time.rst). Most of the time goes to the wake, runt, start-up,
+frame and PD pulse benches, because each counted CLK edge costs a second or
+more of CPU on the sequencer's kit cells.
 
 `make test` does the same on a machine that is already set up. One bench
 at one corner runs with `make sim BENCH=settle CORNER=ss_cold`. These
